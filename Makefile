@@ -1,0 +1,34 @@
+# DyCML kit build
+
+CELLS := dycml_xor2_1 dycml_xor2_1_array
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CONFIG := signoff/dycml.toml
+
+.PHONY: all gds views check signoff clean
+
+all: $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+
+# Draw one cell and write its GDS and LEF
+build/gds/%.gds build/lef/%.lef: cells/%/layout.tcl $(wildcard layout/*.tcl)
+	@mkdir -p build/gds build/lef build/log
+	@echo "make: drawing $*"
+	CELL=$* $(MAGIC) layout/build.tcl > build/log/$*.magic.log 2>&1 || { tail -20 build/log/$*.magic.log; exit 1; }
+	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
+
+# Refresh the committed LEF, which signoff compares with a fresh build
+views: all
+	@mkdir -p lef
+	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
+
+# Rebuild the views of one cell, as a planted fault does
+gds:
+	$(MAKE) build/gds/$(CELL).gds build/lef/$(CELL).lef
+
+check:
+	tclsh tests/run.tcl
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,228 @@
+# DyCML bench figures
+
+proc fail {message} {
+    puts stderr "dycml_figures: $message"
+    exit 1
+}
+
+# Read one wrdata file. The benches write a pair of columns (time, value)
+# for each of v(clk2) v(a) v(b) v(x) v(x_n), and the energy bench adds the
+# charge meter v(charge) in femtocoulombs.
+proc read_waves {path columns} {
+    if {![file readable $path]} {
+        fail "no waveform file $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set waves [dict create time {}]
+    for {set column 0} {$column < $columns} {incr column} {
+        dict set waves $column {}
+    }
+    set count 0
+    foreach line [split $text "\n"] {
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2 * $columns} {
+            fail "$path: a line has [llength $words] numbers, not [expr {2 * $columns}]: $line"
+        }
+        foreach word $words {
+            if {![string is double -strict $word]} {
+                fail "$path: '$word' is not a number"
+            }
+        }
+        dict lappend waves time [lindex $words 0]
+        for {set column 0} {$column < $columns} {incr column} {
+            dict lappend waves $column [lindex $words [expr {2 * $column + 1}]]
+        }
+        incr count
+    }
+    if {$count < 2} {
+        fail "$path holds no waveform"
+    }
+    return $waves
+}
+
+# Interpolate a wave at a time
+proc value_at {times values at} {
+    set count [llength $times]
+    if {$at < [lindex $times 0] || $at > [lindex $times end]} {
+        fail "time $at lies outside the simulated span"
+    }
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $at} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
+}
+
+# List the times a wave crosses a level
+proc crossings {times values level direction {after -1e99}} {
+    set found {}
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$time > $after} {
+            set rising [expr {$previous < $level && $value >= $level}]
+            set falling [expr {$previous > $level && $value <= $level}]
+            if {($direction eq "rise" && $rising) || ($direction eq "fall" && $falling)} {
+                set share [expr {($level - $previous) / ($value - $previous)}]
+                lappend found [expr {$previous_time + $share * ($time - $previous_time)}]
+            }
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return $found
+}
+
+# Measure every evaluation after the first
+proc evaluations {waves} {
+    set times [dict get $waves time]
+    set clock [dict get $waves 0]
+    set supply [tcl::mathfunc::max {*}$clock]
+    set half [expr {$supply / 2.0}]
+    set rises [crossings $times $clock $half rise]
+    set falls [crossings $times $clock $half fall]
+    set results {}
+    foreach rise [lrange $rises 1 end] {
+        set fall ""
+        foreach candidate $falls {
+            if {$candidate > $rise} {
+                set fall $candidate
+                break
+            }
+        }
+        if {$fall eq ""} {
+            continue
+        }
+
+        # Decide the expected rail from the data at the clock edge
+        set a [expr {[value_at $times [dict get $waves 1] $rise] > $half}]
+        set b [expr {[value_at $times [dict get $waves 2] $rise] > $half}]
+        set expected [expr {$a ^ $b}]
+        set x [value_at $times [dict get $waves 3] $fall]
+        set x_n [value_at $times [dict get $waves 4] $fall]
+        if {$expected} {
+            set swing [expr {$x - $x_n}]
+        } else {
+            set swing [expr {$x_n - $x}]
+        }
+
+        # Time the lower output, which is the wrong one after a wrong decision
+        if {$x < $x_n} {
+            set low_column 3
+            set low_end $x
+        } else {
+            set low_column 4
+            set low_end $x_n
+        }
+
+        # Time to 90% of the fall, and precharge back to within 10%
+        set mark [expr {$supply - 0.9 * ($supply - $low_end)}]
+        set fallen [lindex [crossings $times [dict get $waves $low_column] $mark fall $rise] 0]
+        if {$fallen eq "" || $fallen > $fall} {
+            fail "the falling output never reached 90% of its swing in the evaluation from [format %.4g $rise] s"
+        }
+        set restored [expr {$supply - 0.1 * ($supply - $low_end)}]
+        set risen [lindex [crossings $times [dict get $waves $low_column] $restored rise $fall] 0]
+        lappend results [dict create rise $rise fall $fall swing $swing \
+            evaluation [expr {$fallen - $rise}] risen $risen supply $supply]
+    }
+    if {[llength $results] == 0} {
+        fail "no whole evaluation after the first"
+    }
+    return $results
+}
+
+# Energy of each cycle, from a quiet point of one precharge to the next
+proc cycle_energies {waves} {
+    set times [dict get $waves time]
+    set clock [dict get $waves 0]
+    set supply [tcl::mathfunc::max {*}$clock]
+    set rises [crossings $times $clock [expr {$supply / 2.0}] rise]
+    set energies {}
+    foreach start [lrange $rises 1 end-1] stop [lrange $rises 2 end] {
+        set before [value_at $times [dict get $waves 5] [expr {$start - 2e-9}]]
+        set after [value_at $times [dict get $waves 5] [expr {$stop - 2e-9}]]
+        lappend energies [expr {($after - $before) * $supply}]
+    }
+    if {[llength $energies] == 0} {
+        fail "no whole cycle to take the energy of"
+    }
+    return $energies
+}
+
+proc figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# Print the figures of each file
+if {[llength $argv] == 0} {
+    fail "name at least one waveform file"
+}
+set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+foreach name $argv {
+    if {![regexp {^(swing|window|energy|array)_(0v[48])(?:_(\w+))?$} $name -> kind setting tag]} {
+        fail "can't tell the figures of '$name'"
+    }
+    puts "dycml_figures: reading $name"
+    set columns [expr {$kind eq "energy" ? 6 : 5}]
+    set waves [read_waves [file join $folder $name.txt] $columns]
+    set results [evaluations $waves]
+    switch $kind {
+        swing {
+            set suffix [expr {$tag eq "10mhz" ? "_10mhz" : ""}]
+            foreach result $results {
+                figure swing_$setting$suffix [dict get $result swing]
+            }
+            if {$tag eq "100mhz"} {
+                foreach result $results {
+                    figure eval90_${setting}_ns [expr {[dict get $result evaluation] * 1e9}]
+                }
+            }
+        }
+        window - array {
+            foreach result $results {
+                figure ${kind}_swing_$setting [dict get $result swing]
+            }
+        }
+        energy {
+            set energies [cycle_energies $waves]
+            foreach energy $energies {
+                figure energy_${setting}_fj $energy
+            }
+            set most [tcl::mathfunc::max {*}$energies]
+            set least [tcl::mathfunc::min {*}$energies]
+            figure energy_spread_${setting}_pct [expr {100.0 * ($most - $least) / $most}]
+
+            # Take the slower phase of the slowest cycle
+            set slowest 0.0
+            foreach result $results {
+                set risen [dict get $result risen]
+                if {$risen eq ""} {
+                    fail "the falling output never came back within 10% of the supply"
+                }
+                set precharge [expr {$risen - [dict get $result fall]}]
+                set slowest [tcl::mathfunc::max $slowest [dict get $result evaluation] $precharge]
+            }
+            figure fmax_${setting}_mhz [expr {1e-6 / (2.0 * $slowest)}]
+        }
+    }
+}

@@ -1,0 +1,65 @@
+* dycml_xor2_1 swing and evaluation time
+
+* the second level is the cell under test, fed by two first-level gates
+.param per=10n tclk=50p td=2.5n lag=0.1n load=2f sel=0
+
+* supplies and select
+vdd vdd 0 {vdd}
+vss vss 0 0
+vsel sel 0 {sel*vdd}
+
+* clocks of the two levels by the clock-delay rule
+vclk1 clk1 0 pulse(0 {vdd} {per/2} {tclk} {tclk} {per/2-tclk} {per})
+vclk2 clk2 0 pulse(0 {vdd} {per/2+td} {tclk} {tclk} {per/2-td+lag-tclk} {per})
+
+* data, changed while clk1 is low: (a, b) = 00 10 11 01 00
+va a 0 pwl(0 0 {per+0.1n} 0 {per+0.15n} {vdd} {3*per+0.1n} {vdd} {3*per+0.15n} 0)
+van a_n 0 pwl(0 {vdd} {per+0.1n} {vdd} {per+0.15n} 0 {3*per+0.1n} 0 {3*per+0.15n} {vdd})
+vb b 0 pwl(0 0 {2*per+0.1n} 0 {2*per+0.15n} {vdd} {4*per+0.1n} {vdd} {4*per+0.15n} 0)
+vbn b_n 0 pwl(0 {vdd} {2*per+0.1n} {vdd} {2*per+0.15n} 0 {4*per+0.1n} 0 {4*per+0.15n} {vdd})
+
+* first level, each a buffer of one data bit
+xfirst_a a a_n vss vdd in_a in_a_n clk1 sel vdd vss dycml_xor2_1
+xfirst_b b b_n vss vdd in_b in_b_n clk1 sel vdd vss dycml_xor2_1
+cin_a in_a 0 1.5f
+cin_a_n in_a_n 0 1.5f
+cin_b in_b 0 1.5f
+cin_b_n in_b_n 0 1.5f
+
+* cell under test
+xdut in_a in_a_n in_b in_b_n x x_n clk2 sel vdd vss dycml_xor2_1
+cx x 0 {load}
+cx_n x_n 0 {load}
+
+.control
+option method=gear reltol=1e-5 trtol=1
+
+* 0.4 V setting at 100 MHz
+alterparam sel=0
+alterparam per=10n
+reset
+tran 10p 51n 0 50p
+wrdata swing_0v4_100mhz.txt v(clk2) v(a) v(b) v(x) v(x_n)
+
+* 0.8 V setting at 100 MHz
+alterparam sel=1
+alterparam per=10n
+reset
+tran 10p 51n 0 50p
+wrdata swing_0v8_100mhz.txt v(clk2) v(a) v(b) v(x) v(x_n)
+
+* 0.4 V setting at 10 MHz
+alterparam sel=0
+alterparam per=100n
+reset
+tran 10p 501n 0 200p
+wrdata swing_0v4_10mhz.txt v(clk2) v(a) v(b) v(x) v(x_n)
+
+* 0.8 V setting at 10 MHz
+alterparam sel=1
+alterparam per=100n
+reset
+tran 10p 501n 0 200p
+wrdata swing_0v8_10mhz.txt v(clk2) v(a) v(b) v(x) v(x_n)
+.endc
+.end

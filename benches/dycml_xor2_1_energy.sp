@@ -1,0 +1,55 @@
+* dycml_xor2_1 energy per cycle and clock rate
+
+* the second level is the cell under test, fed by two first-level gates
+.param per=10n tclk=50p td=2.5n lag=0.1n load=2f sel=0
+
+* supplies and select, with the cell under test on its own supply
+vdd vdd 0 {vdd}
+vdd_test vdd_test 0 {vdd}
+
+* charge meter, one volt for each femtocoulomb drawn by the cell under test
+fmeter charge 0 vdd_test 1
+cmeter charge 0 1f
+rmeter charge 0 1e12
+vss vss 0 0
+vsel sel 0 {sel*vdd}
+
+* clocks of the two levels by the clock-delay rule
+vclk1 clk1 0 pulse(0 {vdd} {per/2} {tclk} {tclk} {per/2-tclk} {per})
+vclk2 clk2 0 pulse(0 {vdd} {per/2+td} {tclk} {tclk} {per/2-td+lag-tclk} {per})
+
+* data, changed while clk1 is low: (a, b) = 00 10 11 01 00 00
+va a 0 pwl(0 0 {per+0.1n} 0 {per+0.15n} {vdd} {3*per+0.1n} {vdd} {3*per+0.15n} 0)
+van a_n 0 pwl(0 {vdd} {per+0.1n} {vdd} {per+0.15n} 0 {3*per+0.1n} 0 {3*per+0.15n} {vdd})
+vb b 0 pwl(0 0 {2*per+0.1n} 0 {2*per+0.15n} {vdd} {4*per+0.1n} {vdd} {4*per+0.15n} 0)
+vbn b_n 0 pwl(0 {vdd} {2*per+0.1n} {vdd} {2*per+0.15n} 0 {4*per+0.1n} 0 {4*per+0.15n} {vdd})
+
+* first level, each a buffer of one data bit
+xfirst_a a a_n vss vdd in_a in_a_n clk1 sel vdd vss dycml_xor2_1
+xfirst_b b b_n vss vdd in_b in_b_n clk1 sel vdd vss dycml_xor2_1
+cin_a in_a 0 1.5f
+cin_a_n in_a_n 0 1.5f
+cin_b in_b 0 1.5f
+cin_b_n in_b_n 0 1.5f
+
+* cell under test
+xdut in_a in_a_n in_b in_b_n x x_n clk2 sel vdd_test vss dycml_xor2_1
+cx x 0 {load}
+cx_n x_n 0 {load}
+
+.control
+option method=gear reltol=1e-5 trtol=1
+
+* 0.4 V setting
+alterparam sel=0
+reset
+tran 10p 60n 0 50p
+wrdata energy_0v4.txt v(clk2) v(a) v(b) v(x) v(x_n) v(charge)
+
+* 0.8 V setting
+alterparam sel=1
+reset
+tran 10p 60n 0 50p
+wrdata energy_0v8.txt v(clk2) v(a) v(b) v(x) v(x_n) v(charge)
+.endc
+.end

@@ -1,0 +1,175 @@
+Design review
+=============
+
+The plan of the kit went through one round of review before the first cell
+was drawn, and a second set of cases was raised against the plan later.
+This page lists every finding with the test or run that covers it. Where
+that test does not exist yet, the row says so and names the step of the
+plan that builds it. Rows marked *open* have a matching row in
+``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 28 36
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A bias-controlled follower left the swing creeping with the clock
+       rate and outside both bands at most corners.
+     - high
+     - The swing is set by capacitance. SEL switches C1b onto the node D
+       beside C1a.
+     - Rows ``xor2_swing_0v4``, ``xor2_swing_0v8``,
+       ``xor2_swing_0v4_10mhz`` and ``xor2_swing_0v8_10mhz`` of the bench
+       ``dycml_xor2_1`` in ``signoff run``, on the extracted netlist at tt
+       and ss. The sizing was first run on the schematic with
+       ``signoff sim signoff/dycml.toml dycml_xor2_1 --schematic``.
+   * - R2
+     - With the bias cell no longer setting a DyCML swing, the fault
+       ``bias_mirror_halved`` had nothing to catch.
+     - high
+     - cml_bias_1 biases a tail loaded by cml_term_1, whose swing is the
+       bias cell's own row.
+     - Not built yet. Step 4 of the plan adds cml_bias_1, cml_term_1, the
+       row ``bias_swing`` and the fault. *Open.*
+   * - R3
+     - A slow first level left the second level too little of the
+       evaluation phase.
+     - high
+     - The 90% evaluation time at ss is limited, and every swing row is
+       driven by DyCML gates under the clock-delay rule.
+     - Rows ``xor2_eval90_0v4`` and ``xor2_eval90_0v8``. The bench clocks
+       the cell under test 2.5 ns after its first level, which is the
+       delay that the rule gives for the largest allowed evaluation time.
+   * - R4
+     - Overlap of the falling clock edges collapsed the 0.8 V setting.
+     - medium
+     - The later level's clock falls at most 0.15 ns after the earlier
+       one's.
+     - The XOR bench lets the second level's clock fall 0.1 ns late. The
+       cascade bench is not built yet (step 4). *Open.*
+   * - R5
+     - Mismatch was left out of the swing budget.
+     - medium
+     - The XOR's swing rows hold over 30 mismatch samples, and so does the
+       cascade row.
+     - Rows ``xor2_swing_0v4_mismatch`` and ``xor2_swing_0v8_mismatch``.
+       The cascade row ``cascade_swing_0v4_mismatch`` waits for step 4.
+   * - R6
+     - The power term missed the simulated power by three to four times.
+     - high
+     - The load takes the device capacitance from the extracted sizes, and
+       the simulated side is the restore power less an idle copy's.
+     - Not built yet. Step 5 of the plan. *Open.*
+   * - R7
+     - A locked list of open items had no room for the misses.
+     - medium
+     - The locked list opens the ``dycml:`` and ``release:`` keys.
+     - ``signoff/pending`` lists each unmet row under ``dycml:``, and
+       ``signoff lock`` passes in every run.
+   * - R8
+     - Layout faults never reached the GDS that signoff judges.
+     - high
+     - Each fault has a build step that redraws only the patched cell.
+     - The faults ``xor_rails_swapped``, ``c1_contact_removed`` and
+       ``q1_width_past_tolerance`` are built with
+       ``make gds CELL=dycml_xor2_1`` and tried with
+       ``signoff run signoff/dycml.toml --only faults``.
+   * - R9
+     - Two faults relied on one row that might be pending.
+     - medium
+     - The bias fault aims at the bias cell's own row, and
+       ``c1_contact_removed`` also fails lvs.
+     - Two ``[[fault]]`` entries for ``c1_contact_removed``, one that must
+       fail lvs and one that must fail ``xor2_swing_0v4``.
+   * - R10
+     - The flow's power grid left every DyCML block unpowered.
+     - high
+     - The project's power-grid script adds a macro grid for the blocks.
+     - Not built yet. Step 3 of the plan. *Open.*
+   * - R11
+     - No routed block existed until late in the plan.
+     - medium
+     - A small routed block comes with the first row cell.
+     - Not built yet. Step 3 of the plan, once clkbuf_dyc_4 has its
+       Liberty. *Open.*
+   * - R12
+     - The 256-pair demonstrator runs do not fit in CI.
+     - high
+     - ``make demo`` makes the full runs into a committed report, and CI
+       checks the first 16 pairs against it.
+     - Not built yet. Step 7 of the plan. *Open.*
+   * - R13
+     - The bias cell's static current diluted the demonstrator's figures.
+     - medium
+     - The demonstrator has no bias cell, and the clock cells have their
+       own supply.
+     - Not built yet. Step 7 of the plan. *Open.*
+
+Cases of the second review
+--------------------------
+
+The second review raised five cases by reading the plan. Each was run on
+the XOR at schematic level before the layout was drawn, and the ones that
+held for the plan are listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 30 36
+
+   * - Id
+     - Case
+     - What was done
+     - Covered by
+   * - S1
+     - At the 0.4 V setting the charge that D takes is nearly fixed, so the
+       swing goes as one over the output load, and a gate holds its band
+       only in a narrow window around 2 fF.
+     - The case holds. The rating of dycml_xor2_1 is stated as a window of
+       1.75 fF to 2.25 fF, and the swing is benched at both ends. A gate
+       that drives two inputs and wiring, as in the demonstrator, needs a
+       cell rated for that load, which the kit does not have yet.
+     - Rows ``xor2_window_swing_0v4`` and ``xor2_window_swing_0v8`` of the
+       bench ``dycml_xor2_1_window``. The routed check of each X and X_N
+       net against its window and the larger rating are *open*.
+   * - S2
+     - Unequal wiring on X and X_N makes the supply charge depend on data.
+     - The case holds at the 0.8 V setting, where the charge that moves
+       depends on the output load. At the 0.4 V setting it hardly does.
+       The cell's own outputs are drawn alike, and its energy is measured
+       for each input pair.
+     - Rows ``xor2_energy_spread_0v4`` and ``xor2_energy_spread_0v8`` of
+       the bench ``dycml_xor2_1_energy``. The match of routed pairs and a
+       limit on the demonstrator's NED wait for steps 3 and 7. *Open.*
+   * - S3
+     - Averaging each data pair over 8 equal cycles dilutes a
+       history-dependent first cycle.
+     - The demonstrator's figures are to be computed from the first cycle
+       after each data change, for both circuits, with the 8-cycle average
+       only as an extra figure.
+     - Not built yet. Step 7 of the plan. *Open.*
+   * - S4
+     - The swing depended on the CLK edge at the cell.
+     - The case held for the plan's circuit, where Q1 and the resets took
+       the rail's clock directly. The gate now buffers its clock through
+       two inverters of its own, so Q1 and the precharge devices switch on
+       an internal edge whatever the rail's slope. The rail's edge is rated
+       from 20 ps to 200 ps.
+     - Rows ``xor2_window_swing_0v4`` and ``xor2_window_swing_0v8`` run
+       both ends of that range. The rating of the clock buffers with their
+       full rows waits for step 2. *Open.*
+   * - S5
+     - The swing figure had no sign, so a wrong decision or a drooping high
+       side could pass.
+     - The swing is the expected-high output less the expected-low one at
+       the end of evaluation. The bench prints it for every input pair and
+       every pair is judged.
+     - ``benches/dycml_figures.tcl`` and its tests in
+       ``tests/test_figures.tcl``.

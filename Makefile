@@ -20,9 +20,12 @@ views: all
 	@mkdir -p lef
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
 
+# Draw the array after its block, which its Magic session draws again
+build/gds/dycml_xor2_1_array.gds: build/gds/dycml_xor2_1.gds
+
 # Rebuild the views of one cell, as a planted fault does
 gds:
-	$(MAKE) build/gds/$(CELL).gds build/lef/$(CELL).lef
+	$(MAKE) -B build/gds/$(CELL).gds
 
 check:
 	tclsh tests/run.tcl

@@ -204,13 +204,14 @@ foreach name $argv {
             }
         }
         energy {
+            set suffix [expr {$tag eq "" ? "" : "_$tag"}]
             set energies [cycle_energies $waves]
             foreach energy $energies {
-                figure energy_${setting}_fj $energy
+                figure energy_${setting}${suffix}_fj $energy
             }
             set most [tcl::mathfunc::max {*}$energies]
             set least [tcl::mathfunc::min {*}$energies]
-            figure energy_spread_${setting}_pct [expr {100.0 * ($most - $least) / $most}]
+            figure energy_spread_${setting}${suffix}_pct [expr {100.0 * ($most - $least) / $most}]
 
             # Take the slower phase of the slowest cycle
             set slowest 0.0
@@ -222,7 +223,7 @@ foreach name $argv {
                 set precharge [expr {$risen - [dict get $result fall]}]
                 set slowest [tcl::mathfunc::max $slowest [dict get $result evaluation] $precharge]
             }
-            figure fmax_${setting}_mhz [expr {1e-6 / (2.0 * $slowest)}]
+            figure fmax_${setting}${suffix}_mhz [expr {1e-6 / (2.0 * $slowest)}]
         }
     }
 }

@@ -1,7 +1,7 @@
 * dycml_xor2_1 energy per cycle and clock rate
 
 * the second level is the cell under test, fed by two first-level gates
-.param per=10n tclk=50p td=2.5n lag=0.1n load=2f sel=0
+.param per=10n tclk=50p td=2.5n lag=0.1n load=2f imbalance=0 sel=0
 
 * supplies and select, with the cell under test on its own supply
 vdd vdd 0 {vdd}
@@ -34,8 +34,8 @@ cin_b_n in_b_n 0 1.5f
 
 * cell under test
 xdut in_a in_a_n in_b in_b_n x x_n clk2 sel vdd_test vss dycml_xor2_1
-cx x 0 {load}
-cx_n x_n 0 {load}
+cx x 0 {load+imbalance/2}
+cx_n x_n 0 {load-imbalance/2}
 
 .control
 option method=gear reltol=1e-5 trtol=1
@@ -51,5 +51,18 @@ alterparam sel=1
 reset
 tran 10p 60n 0 50p
 wrdata energy_0v8.txt v(clk2) v(a) v(b) v(x) v(x_n) v(charge)
+
+* 0.4 V setting, X loaded 0.4 fF more than X_N
+alterparam sel=0
+alterparam imbalance=0.4f
+reset
+tran 10p 60n 0 50p
+wrdata energy_0v4_unequal.txt v(clk2) v(a) v(b) v(x) v(x_n) v(charge)
+
+* 0.8 V setting, X loaded 0.4 fF more than X_N
+alterparam sel=1
+reset
+tran 10p 60n 0 50p
+wrdata energy_0v8_unequal.txt v(clk2) v(a) v(b) v(x) v(x_n) v(charge)
 .endc
 .end

@@ -2,7 +2,8 @@
 
 * a 10 fF capacitor filled from the metered supply while clk2 is low and
 * emptied to ground while it is high draws C * vdd^2 = 14.4 fJ a cycle, and
-* an output that steps through 100 ps of RC reaches 90% in 230 ps
+* an output that falls 0.4 V through 100 ps of RC and rises back through
+* 300 ps reaches 90% in 230 ps and 690 ps
 .param vdd=1.2 per=10n
 vdd_test vdd_test 0 {vdd}
 fmeter charge 0 vdd_test 1
@@ -17,12 +18,13 @@ cstore top 0 10f
 .model shut_low sw vt=-0.6 vh=0.01 ron=1k roff=1e12
 .model shut_high sw vt=0.6 vh=0.01 ron=1k roff=1e12
 bx step 0 v = 'vdd - 0.4 * (v(clk2) > vdd / 2)'
-rx step x 1k
+bx_current step x i = '(v(step) - v(x)) / (v(clk2) > vdd / 2 ? 1k : 3k)'
 cx x 0 100f
 vx_n x_n 0 {vdd}
 .control
 option method=gear reltol=1e-5 trtol=1
 tran 10p 60n 0 50p
 wrdata energy_0v4.txt v(clk2) v(a) v(b) v(x) v(x_n) v(charge)
+wrdata swing_0v4_100mhz.txt v(clk2) v(a) v(b) v(x) v(x_n)
 .endc
 .end

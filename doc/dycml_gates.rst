@@ -1,0 +1,77 @@
+DyCML gates
+===========
+
+A DyCML gate evaluates a differential function while CLK is high and
+precharges both outputs to VDD while CLK is low. Its outputs swing only part
+of the supply, and the charge that it draws in a cycle hardly depends on its
+data. The circuit follows A Dynamic Current Mode Logic to Counteract Power
+Analysis Attacks, section 3.1, with the swing set by switched capacitors
+rather than by a bias.
+
+Circuit
+-------
+
+Two PMOS devices precharge X and X_N, and a cross-coupled PMOS pair holds
+the high output during evaluation. An NMOS differential network, two stacked
+levels for the XOR, sits on a tail node that Q1 joins to the node D when the
+gate evaluates. D carries the capacitor C1a. A switch whose gate is SEL joins
+D to the node E, which carries C1b. While CLK is low, two reset devices hold
+D and E at VSS.
+
+The gate buffers CLK through two inverters of its own. The first drives the
+resets, and the second drives Q1 and the precharge devices. The resets
+therefore let go of D before Q1 turns on, and Q1 switches on an edge that the
+cell makes itself, so the swing does not depend on the slope of the clock
+rail.
+
+C1a and C1b are NMOS devices with their channel on D or E and their gate on
+VDD. They stay inverted over the whole range of D, so their capacitance is
+nearly constant. A device with its gate on D would turn on only above its
+threshold, which made the swing follow the corner much more strongly.
+
+Ports
+-----
+
+=======  =========  ====================================================
+Pin      Direction  Function
+=======  =========  ====================================================
+A, A_N   input      first input pair, complementary while CLK is high
+B, B_N   input      second input pair, complementary while CLK is high
+X, X_N   output     X = A xor B and X_N its complement while CLK is high,
+                    both high while CLK is low
+CLK      input      clock, full swing, on the Metal3 clock rail
+SEL      input      swing setting, static, on the Metal3 select rail
+VDD      supply     the two outer Metal1 rails
+VSS      ground     the middle Metal1 rail
+=======  =========  ====================================================
+
+Swing settings
+--------------
+
+With SEL low only C1a takes the charge, and the transfer ends as Q1
+approaches cut-off. This is the 0.4 V setting. With SEL high C1a and C1b
+together take the charge until the falling output and D meet, which gives
+the 0.8 V setting. E is reset in every precharge, so SEL may change while the
+row is clocked and takes effect in the next evaluation.
+
+The swing is the expected-high output less the expected-low output at the
+end of evaluation. It is signed, so a wrong decision gives a negative swing,
+and a drooping high side reduces it.
+
+Ratings
+-------
+
+The swing bands of the specification hold for an output load of 1.75 fF to
+2.25 fF on each of X and X_N, and for CLK edges at the cell of 20 ps to
+200 ps. At the 0.4 V setting the swing falls nearly as one over the output
+load, so a larger load needs a cell rated for it.
+
+Cascading
+---------
+
+Each level of gates has its own clock rail. A level's clock rises td after
+the previous level's, where td is the previous level's 90% evaluation time at
+ss plus 0.3 ns, and falls at most 0.15 ns after the previous level's. The
+specification limits the 90% evaluation time at ss to 2.2 ns, so td is at
+most 2.5 ns. The benches clock the cell under test 2.5 ns after its first
+level and let its clock fall 0.1 ns late.

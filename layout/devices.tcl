@@ -83,10 +83,11 @@ namespace eval device {
     }
 
     # Map a point of a cell into its parent for orientation 0 or 90
+    # Magic turns a cell clockwise for orientation 90.
     proc transform {orientation origin x y} {
         lassign $origin origin_x origin_y
         if {$orientation == 90} {
-            return [list [expr {$origin_x - $y}] [expr {$origin_y + $x}]]
+            return [list [expr {$origin_x + $y}] [expr {$origin_y - $x}]]
         }
         return [list [expr {$origin_x + $x}] [expr {$origin_y + $y}]]
     }
@@ -131,7 +132,7 @@ namespace eval device {
         # Place the instance
         set origin [list [expr {$x - $centre_x}] [expr {$y - $centre_y}]]
         if {$orientation == 90} {
-            set origin [list [expr {$x + $centre_y}] [expr {$y - $centre_x}]]
+            set origin [list [expr {$x - $centre_y}] [expr {$y + $centre_x}]]
         }
         magic::box values 0 0 0 0
         getcell $cell $orientation child 0 0 parent [draw::snap [lindex $origin 0]]um [draw::snap [lindex $origin 1]]um
@@ -165,6 +166,29 @@ namespace eval device {
         }
         dict set placed $name $result
         return $result
+    }
+
+    # Return the pitch of diffusion columns shared by devices of one size
+    proc pitch {type width length} {
+        variable shapes
+        set cell [generate $type $width $length 1 none]
+        set record [dict get $shapes $cell]
+        return [expr {[centre_x [dict get $record right]] - [centre_x [dict get $record left]]}]
+    }
+
+    # Extend the gate of an upright device to a poly contact at x, y
+    # The contact sits above or below the diffusion; a bridge as wide as the
+    # gate is long runs sideways from the gate to the contact's pad.
+    proc gate_contact {device x y} {
+        lassign [dict get $device channel] x1 y1 x2 y2
+        set half [expr {($x2 - $x1) / 2.0}]
+        if {$y < $y1} {
+            draw::rect poly $x1 [expr {$y - $half}] $x2 $y1
+        } else {
+            draw::rect poly $x1 $y2 $x2 [expr {$y + $half}]
+        }
+        draw::rect poly [expr {min($x1, $x)}] [expr {$y - $half}] [expr {max($x2, $x)}] [expr {$y + $half}]
+        draw::poly_contact $x $y
     }
 
     # Return the centre of a box

@@ -89,6 +89,30 @@ namespace eval draw {
         vwire m2 $x $low $high $width
     }
 
+    # Paint a poly contact on its square poly pad
+    proc poly_contact {x y} {
+        centred poly $x $y $::rules::poly_pad $::rules::poly_pad
+        centred pc $x $y $::rules::contact_size $::rules::contact_size
+    }
+
+    # Paint a rectangle grown to a minimum area
+    # The rectangle grows from its fixed side: left, right, down or up.
+    proc area_rect {layer x1 y1 x2 y2 area grow} {
+        set width [expr {$x2 - $x1}]
+        set height [expr {$y2 - $y1}]
+        set along [expr {$grow in {left right} ? $area / $height : $area / $width}]
+
+        # Round the length up to the grid, so that snapping cannot lose area
+        set along [expr {ceil($along / 0.005 - 1e-6) * 0.005}]
+        switch -- $grow {
+            left {set x1 [expr {min($x1, $x2 - $along)}]}
+            right {set x2 [expr {max($x2, $x1 + $along)}]}
+            down {set y1 [expr {min($y1, $y2 - $along)}]}
+            up {set y2 [expr {max($y2, $y1 + $along)}]}
+        }
+        rect $layer $x1 $y1 $x2 $y2
+    }
+
     # Paint a rectangle that stretches a box up or down to y
     proc stretch {layer bounds y} {
         lassign $bounds x1 y1 x2 y2

@@ -36,13 +36,16 @@ namespace eval rules {
     variable tie_contact_offset 0.24
 
     # Contacts and vias of the process
+    variable active_space 0.21
     variable contact_size 0.16
+    variable poly_pad 0.30
     variable via_size 0.20
     variable via_end 0.05
     variable via_side 0.01
     variable metal1_width 0.16
     variable metal1_space 0.18
     variable metal2_space 0.21
+    variable metal1_area 0.09
     variable metal2_area 0.144
 
     # Reach of via pads and wires from their centre lines

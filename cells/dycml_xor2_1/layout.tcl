@@ -1,358 +1,482 @@
 # dycml_xor2_1 layout
 
 # Set device sizes: total width and length in um, fingers
-# The wiring below is drawn for one finger per device and the rows for a length
-# of 0.13 um in the network. Widths up to 1.5 times these fit, except MC1B,
-# which fits up to 0.96 um: the upper NMOS gates keep 0.30 um from the tie's pSD.
+# MQ1 and MC1A lie on their side, so their widths run along x. MC1B's two
+# fingers split its width on the 10 nm grid, which the generator draws exactly.
 set sizes {
     MP1  0.30 0.13 1
     MP2  0.30 0.13 1
     MP3  0.30 0.13 1
     MP4  0.30 0.13 1
     MP5  0.50 0.13 1
-    MN1  0.50 0.13 1
-    MN2  0.50 0.13 1
-    MN3  0.50 0.13 1
-    MN4  0.50 0.13 1
-    MN5  0.50 0.13 1
-    MN6  0.50 0.13 1
-    MQ1  1.00 0.13 1
+    MP6  0.60 0.13 1
+    MN1  0.50 0.26 1
+    MN2  0.50 0.26 1
+    MN3  0.50 0.26 1
+    MN4  0.50 0.26 1
+    MN5  0.50 0.26 1
+    MN6  0.50 0.26 1
+    MQ1  1.00 0.26 1
     MN7  0.30 0.13 1
     MN8  0.30 0.13 1
     MN9  0.30 0.13 1
     MN10 0.50 0.13 1
+    MN11 0.30 0.13 1
     MC1A 0.15 0.13 1
-    MC1B 0.75 1.00 1
+    MC1B 1.00 1.00 2
 }
 
-# Set the rows of gate pads and the channel of Q1
-# Gates face the middle of each half; diffusions grow away from these rows.
-set lower_pmos_gates 1.55
-set lower_nmos_gates 2.33
-set q1_channel 2.86
-set upper_nmos_gates 5.44
-set upper_pmos_gates 5.80
+# Set the widths that the drawing leaves room for
+set ranges {
+    MQ1  0.90 1.04
+    MC1A 0.15 1.60
+    MC1B 0.80 1.30
+}
 
-# Name the reaches of vias and wires
-set reach $rules::via_reach
-set flank $rules::via_side_reach
-set half $rules::metal2_half
-set line_half $rules::metal1_half
-set line_width $rules::metal1_width
-set lane_pitch $rules::metal2_pitch
-
-# Start the block
-frame::begin dycml_xor2_1 21 block
-pin::order {A A_N B B_N X X_N CLK SEL VDD VSS}
-set vdd_low [lindex [rules::power_rails] 0]
-set vdd_high [lindex [rules::power_rails] 1]
-set vss [lindex [rules::ground_rails] 0]
-set rail_half [expr {$rules::supply_rail_width / 2.0}]
-
-# Place one device from the size table
-proc place {name type gate_side args} {
+# Return one column of the size table
+proc size {name column} {
     foreach {device width length fingers} $::sizes {
         if {$device eq $name} {
-            return [device::place $name $type $width $length $fingers $gate_side {*}$args]
+            return [dict get [dict create width $width length $length fingers $fingers] $column]
         }
     }
     error "no size for $name"
 }
 
-# Place the lower PMOS row
-set MP3 [place MP3 sg13_lv_pmos top -x [frame::x -3.72] -gate_row $lower_pmos_gates]
-set MP1 [place MP1 sg13_lv_pmos top -x [frame::x -2.70] -gate_row $lower_pmos_gates]
-set MP2 [place MP2 sg13_lv_pmos top -x [frame::x 2.70] -gate_row $lower_pmos_gates]
-set MP4 [place MP4 sg13_lv_pmos top -x [frame::x 3.72] -gate_row $lower_pmos_gates]
-
-# Place the network and Q1
-set MN4 [place MN4 sg13_lv_nmos bottom -x [frame::x -3.72] -gate_row $lower_nmos_gates]
-set MN1 [place MN1 sg13_lv_nmos bottom -x [frame::x -2.70] -gate_row $lower_nmos_gates]
-set MN5 [place MN5 sg13_lv_nmos bottom -x [frame::x -1.68] -gate_row $lower_nmos_gates]
-set MQ1 [place MQ1 sg13_lv_nmos both -x [frame::x 0.0] -y $q1_channel -rotate 90]
-set MN6 [place MN6 sg13_lv_nmos bottom -x [frame::x 1.68] -gate_row $lower_nmos_gates]
-set MN3 [place MN3 sg13_lv_nmos bottom -x [frame::x 2.70] -gate_row $lower_nmos_gates]
-set MN2 [place MN2 sg13_lv_nmos bottom -x [frame::x 3.72] -gate_row $lower_nmos_gates]
-
-# Place the clock inverter, resets, switch and capacitors
-set MN7 [place MN7 sg13_lv_nmos top -x [frame::x -3.21] -gate_row $upper_nmos_gates]
-set MN8 [place MN8 sg13_lv_nmos top -x [frame::x -2.19] -gate_row $upper_nmos_gates]
-set MN10 [place MN10 sg13_lv_nmos top -x [frame::x -1.17] -gate_row $upper_nmos_gates]
-set MC1A [place MC1A sg13_lv_nmos top -x [frame::x 0.0] -gate_row $upper_nmos_gates]
-set MN9 [place MN9 sg13_lv_nmos top -x [frame::x 1.08] -gate_row $upper_nmos_gates]
-set MC1B [place MC1B sg13_lv_nmos top -x [frame::x 2.58] -gate_row $upper_nmos_gates]
-set MP5 [place MP5 sg13_lv_pmos bottom -x [frame::x -3.21] -gate_row $upper_pmos_gates]
-puts "xor2: devices placed"
-
-# Measure the width of a contact column
-lassign [dict get $MN1 left] x1 y1 x2 y2
-set column_half [expr {($x2 - $x1) / 2.0}]
-
-# Return the first gate pad of a device
-proc gate_pad {device} {
-    return [lindex [dict get $device pads] 0]
-}
-
-# Return the centre x of a device's column, or of its gate pad
-proc centre_x {device key} {
-    if {$key eq "pads"} {
-        return [device::centre_x [gate_pad $device]]
+# Stop on a width outside its range
+foreach {name low high} $ranges {
+    set width [size $name width]
+    if {$width < $low - 1e-9 || $width > $high + 1e-9} {
+        error "$name width $width is outside the drawn range $low to $high um"
     }
-    return [device::centre_x [dict get $device $key]]
 }
 
-# Tie the PMOS sources to the lower VDD rail
-foreach {device column} [list $MP3 left $MP1 right $MP2 left $MP4 right] {
-    draw::stretch m1 [dict get $device $column] $vdd_low
+# Start the block
+frame::begin dycml_xor2_1 20 block
+pin::order {A A_N B B_N X X_N CLK SEL VDD VSS}
+set vss [lindex [rules::ground_rails] 0]
+set vdd_low [lindex [rules::power_rails] 0]
+set vdd_high [lindex [rules::power_rails] 1]
+
+# Set the centre line between pin tracks 13 and 14
+# The latch, the network and Q1 are mirrored about it, so that each
+# differential pair takes the same wiring.
+set centre [expr {13.5 * $rules::pin_pitch}]
+
+# Name the reaches of vias, gate pads and wires
+set reach $rules::via_reach
+set flank $rules::via_side_reach
+set line_half $rules::metal1_half
+set line_width $rules::metal1_width
+set pad_half 0.13
+
+# Set the pin length, the shortest that Metal2's minimum area allows
+set pin_length [expr {$rules::metal2_area / $rules::pin_width}]
+
+# Return x at an offset from the centre line
+proc at {offset} {
+    return [expr {$::centre + $offset}]
 }
 
-# Tie the NMOS sources of the upper row to VSS
-foreach {device column} [list $MN7 right $MN8 left $MN9 right $MC1A left $MC1A right $MC1B left $MC1B right] {
-    draw::stretch m1 [dict get $device $column] $vss
+# Place one device from the size table
+proc place {name type gate_side args} {
+    return [device::place $name $type [size $name width] [size $name length] \
+        [size $name fingers] $gate_side {*}$args]
 }
 
-# Tie MP5's source to the upper VDD rail
-draw::stretch m1 [dict get $MP5 right] $vdd_high
-
-# Join the output drains of each side
-# Each output takes one Metal1 stub from its PMOS pair to its NMOS pair, drawn
-# alike on both sides, so X and X_N carry equal wiring.
-set stub_bottom 0.455
-set output_x [expr {([centre_x $MP3 right] + [centre_x $MP1 left]) / 2.0}]
-set output_n_x [expr {([centre_x $MP2 right] + [centre_x $MP4 left]) / 2.0}]
-draw::span m1 [dict get $MP3 right] [dict get $MP1 left]
-draw::span m1 [dict get $MN4 right] [dict get $MN1 left]
-draw::span m1 [dict get $MP2 right] [dict get $MP4 left]
-draw::span m1 [dict get $MN3 right] [dict get $MN2 left]
-set stub_top [lindex [dict get $MN1 left] 1]
-foreach x [list $output_x $output_n_x] {
-    draw::rect m1 [expr {$x - $column_half}] $stub_bottom [expr {$x + $column_half}] [expr {$stub_top + $line_half}]
+# Return the centre x of a device's column
+proc column_x {device side} {
+    return [device::centre_x [dict get $device $side]]
 }
 
-# Cross-couple the PMOS pair
-# Both routes take one lane of the same length and a rise of 1.015 um on Metal2.
-set lane_x 0.60
-set lane_x_n 1.01
-set gate_via [expr {$lower_pmos_gates - $line_half + $reach}]
-set mp3_gate [centre_x $MP3 pads]
-set mp4_gate [centre_x $MP4 pads]
-draw::via1 $output_x $lane_x vertical horizontal
-draw::hwire m2 $lane_x [expr {$output_x - $reach}] [expr {$mp4_gate + $half}]
-draw::vwire m2 $mp4_gate $lane_x $gate_via
-draw::via1 $mp4_gate $gate_via vertical
-draw::stretch m1 [gate_pad $MP4] 1.85
-draw::via1 $output_n_x [expr {$lane_x_n + $lane_pitch}] vertical horizontal
-draw::vwire m2 $output_n_x $lane_x_n [expr {$lane_x_n + $lane_pitch}]
-draw::hwire m2 $lane_x_n [expr {$mp3_gate - $half}] [expr {$output_n_x + $reach}]
-draw::vwire m2 $mp3_gate $lane_x_n $gate_via
-draw::via1 $mp3_gate $gate_via vertical
-draw::stretch m1 [gate_pad $MP3] 1.85
-
-# Draw the output pins on the centre tracks
-pin::differential X 10 0.0 0.70 output
-pin::differential X_N 11 0.91 1.61 output
-puts "xor2: outputs drawn"
-
-# Gather the clock on a Metal1 line under the lower NMOS row
-# The line is as tall as a via pad, so Q1's drops meet it without a notch.
-set clock_line 1.89
-set clock_line_width [expr {2 * $flank}]
-draw::hwire m1 $clock_line [lindex [gate_pad $MP1] 0] [lindex [gate_pad $MP2] 2] $clock_line_width
-foreach device [list $MP1 $MP2] {
-    draw::stretch m1 [gate_pad $device] $clock_line
+# Run a Metal1 line out of a column to y
+proc column_line {device side y {offset 0.0}} {
+    lassign [dict get $device $side] x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2.0 + $offset}]
+    draw::vwire m1 $x [expr {min($y, $y1)}] [expr {max($y, $y2)}] $::line_width
+    return $x
 }
 
-# Drop Q1's gate contacts onto the clock line
-foreach pad [dict get $MQ1 pads] {
-    lassign $pad x1 y1 x2 y2
-    draw::rect m1 $x1 [expr {$clock_line - $flank}] $x2 $y2
+# Run a Metal1 strip out of a column to y, clear of the device's gate pad
+proc side_strip {device side y} {
+    set gate_x [device::centre_x [dict get $device channel]]
+    set sign [expr {$side eq "right" ? 1.0 : -1.0}]
+    set near [expr {$gate_x + $sign * ($::pad_half + $::rules::metal1_space)}]
+    set far [expr {$near + $sign * $::line_width}]
+    lassign [dict get $device $side] x1 y1 x2 y2
+    draw::rect m1 [expr {min($near, $far)}] [expr {min($y, $y1)}] [expr {max($near, $far)}] [expr {max($y, $y2)}]
+    return [expr {($near + $far) / 2.0}]
 }
 
-# Lift the clock line to the clock rail
-foreach offset {-0.72 0.72} {
-    set x [frame::x $offset]
-    draw::via1 $x $clock_line horizontal vertical
-    draw::vwire m2 $x [expr {$clock_line - $reach}] [expr {$rules::clock_rail_y + $reach}]
-    draw::via2 $x $rules::clock_rail_y vertical horizontal
+# Join a device's gate to the gate of the device straight below it
+proc join_gates {upper lower} {
+    lassign [dict get $upper channel] x1 y1 x2 y2
+    draw::rect poly $x1 [lindex [dict get $lower channel] 3] $x2 $y1
 }
 
-# Join the network's inner nodes into blocks
-draw::span m1 [dict get $MN1 right] [dict get $MN5 left]
-draw::span m1 [dict get $MN6 right] [dict get $MN3 left]
-set n1_x [expr {([centre_x $MN1 right] + [centre_x $MN5 left]) / 2.0}]
-set n2_x [expr {([centre_x $MN6 right] + [centre_x $MN3 left]) / 2.0}]
+# Set the rows of the upper half
+# The network sits under the select rail with its gate contacts toward VSS;
+# the latch sits above it with its own gates contacted toward the network.
+set gate_row 4.31
+set b_lane 4.16
+set lower_lane 4.86
+set network_row 4.97
+set upper_lane 5.27
+set jog_row 5.64
+set output_n_row 5.76
+set output_row 6.24
+set latch_row 6.61
+set clock_pad_row 6.98
+set clock_i_row 7.15
 
-# Set the heights of the inner-node vias
-# N2 sits $lane_pitch um above N1, as its lane does, so both rises match.
-set n1_via 2.80
-set n2_via 3.21
-set n1_lane 3.06
-set n2_lane 3.47
+# Set the rows of the lower half
+# The resets keep their gates 0.30 um from the tie's pSD (pSD.j).
+set clock_n_lane 1.40
+set lower_pmos_top 1.72
+set a_pin_bottom 1.85
+set inverter_gate_row 2.10
+set d_lane 2.20
+set clock_i_turn_row 2.56
+set lower_nmos_row 2.59
+set input_turn_row 2.775
+set q1_row 2.91
+set c1a_row 2.95
+set switch_row 3.05
+set reset_row 3.15
+set b_n_lane 3.40
 
-# Take N1 from its block and from MN2 to its lane
-set n1_far [frame::x 4.32]
-draw::via1 $n1_x $n1_via horizontal vertical
-draw::jumper $n1_x [expr {$n1_via - $reach}] [expr {$n1_lane + $reach}]
-draw::via2 $n1_x $n1_lane vertical horizontal
-lassign [dict get $MN2 right] x1 y1 x2 y2
-draw::rect m1 $x1 [expr {$n1_via - $flank}] $n1_far [expr {$n1_via + $flank}]
-draw::via1 $n1_far $n1_via horizontal vertical
-draw::jumper $n1_far [expr {$n1_via - $reach}] [expr {$n1_lane + $reach}]
-draw::via2 $n1_far $n1_lane vertical horizontal
-draw::hwire m3 $n1_lane [expr {$n1_x - $reach}] [expr {$n1_far + $reach}]
+# Set the columns of the clocks, C1a and C1b
+# C1a grows leftward from c1a_right and C1b from c1b_right, so every size in
+# the range keeps the same wiring.
+set clock_i_gate [at 1.385]
+set clock_n_gate [at 2.455]
+set clock_n_via [at 1.59]
+set clock_i_riser [at 2.45]
+set clock_x [at 2.865]
+set c1a_right [at -1.06]
+set c1b_right [at -2.28]
+set c1b_bottom 4.30
 
-# Take N2 from its block and from MN4 to its lane
-set n2_far [frame::x -4.32]
-lassign [dict get $MN6 right] x1 y1 x2 y2
-draw::rect m1 [lindex [dict get $MN6 right] 0] $y2 [lindex [dict get $MN3 left] 2] [expr {$n2_via + $flank}]
-draw::via1 $n2_x $n2_via horizontal vertical
-draw::jumper $n2_x [expr {$n2_via - $reach}] [expr {$n2_lane + $reach}]
-draw::via2 $n2_x $n2_lane vertical horizontal
-lassign [dict get $MN4 left] x1 y1 x2 y2
-draw::stretch m1 [dict get $MN4 left] [expr {$n2_via + $flank}]
-draw::rect m1 $n2_far [expr {$n2_via - $flank}] $x2 [expr {$n2_via + $flank}]
-draw::via1 $n2_far $n2_via horizontal vertical
-draw::jumper $n2_far [expr {$n2_via - $reach}] [expr {$n2_lane + $reach}]
-draw::via2 $n2_far $n2_lane vertical horizontal
-draw::hwire m3 $n2_lane [expr {$n2_far - $reach}] [expr {$n2_x + $reach}]
+# Name the network and latch pitches
+set network_pitch [device::pitch sg13_lv_nmos [size MN1 width] [size MN1 length]]
+set latch_pitch [device::pitch sg13_lv_pmos [size MP1 width] [size MP1 length]]
 
-# Join the tail: MN5, Q1's upper strip and MN6
-set tail_bus 3.25
-draw::stretch m1 [dict get $MN5 right] [expr {$tail_bus + $line_half}]
-draw::stretch m1 [dict get $MN6 left] [expr {$tail_bus + $line_half}]
-draw::hwire m1 $tail_bus [lindex [dict get $MN5 right] 0] [lindex [dict get $MN6 left] 2] $line_width
-draw::stretch m1 [dict get $MQ1 top] $tail_bus
+# Place the latch
+# MP3 and MP4 stand apart so that their sources reach VDD between them.
+set MP1 [place MP1 sg13_lv_pmos top -x [at [expr {-2 * $latch_pitch}]] -y $latch_row]
+set MP3 [place MP3 sg13_lv_pmos none -x [at [expr {-$latch_pitch}]] -y $latch_row]
+set MP4 [place MP4 sg13_lv_pmos none -x [at $latch_pitch] -y $latch_row]
+set MP2 [place MP2 sg13_lv_pmos top -x [at [expr {2 * $latch_pitch}]] -y $latch_row]
+
+# Place the network on one strip of shared diffusion
+# Its columns from left to right are N2 X N1 TAIL N2 X_N N1.
+set network_names {MN4 MN1 MN5 MN6 MN3 MN2}
+foreach name $network_names offset {-2.5 -1.5 -0.5 0.5 1.5 2.5} {
+    set $name [place $name sg13_lv_nmos none -x [at [expr {$offset * $network_pitch}]] -y $network_row]
+}
+
+# Place Q1 on its side below the network
+set MQ1 [place MQ1 sg13_lv_nmos top -x [at 0.0] -y $q1_row -rotate 90]
+puts "xor2: core placed"
+
+# Tie the latch sources to the upper VDD rail
+# The end columns leave sideways, clear of the clock gate pads.
+column_line $MP3 right $vdd_high
+column_line $MP4 left $vdd_high
+column_line $MP1 left $vdd_high -0.16
+column_line $MP2 right $vdd_high 0.16
+
+# Draw X: MP1 and MP3 drains, MP4 gate, MN1 and MN4 drains
+# MP4's gate crosses to a contact left of the centre line and MP3's to one
+# right of it, so that X and X_N run no Metal1 side by side.
+set contact_x [at -0.115]
+set x_latch [column_x $MP1 right]
+set x_network [column_x $MN4 right]
+device::gate_contact $MP4 $contact_x $output_row
+draw::hwire m1 $output_row [expr {$x_latch - $line_half}] [expr {$contact_x + $pad_half}] $line_width
+column_line $MP1 right [expr {$jog_row - $line_half}]
+draw::hwire m1 $jog_row [expr {$x_network - $line_half}] [expr {$x_latch + $line_half}] $line_width
+column_line $MN4 right [expr {$jog_row + $line_half}]
+
+# Draw X_N, the mirror image one row lower
+set contact_n_x [at 0.115]
+set x_n_latch [column_x $MP2 left]
+set x_n_network [column_x $MN2 left]
+device::gate_contact $MP3 $contact_n_x $output_n_row
+draw::hwire m1 $output_n_row [expr {$contact_n_x - $pad_half}] [expr {$x_n_latch + $line_half}] $line_width
+column_line $MP2 left [expr {$jog_row - $line_half}]
+draw::hwire m1 $jog_row [expr {$x_n_latch - $line_half}] [expr {$x_n_network + $line_half}] $line_width
+column_line $MN2 left [expr {$jog_row + $line_half}]
+
+# Draw the output pins, X rising from its row and X_N falling from its own
+# The two pins overlap by little, which keeps their coupling small.
+set x_pin_bottom [expr {$output_row - $reach}]
+set x_n_pin_bottom [expr {$upper_lane + $rules::metal2_half + $rules::metal2_space}]
+pin::differential X 13 $x_pin_bottom [expr {$x_pin_bottom + $pin_length}] output
+pin::differential X_N 14 $x_n_pin_bottom [expr {$x_n_pin_bottom + $pin_length}] output
+draw::via1 [pin::track 13] $output_row horizontal vertical
+draw::via1 [pin::track 14] $output_n_row horizontal vertical
+puts "xor2: latch drawn"
+
+# Take MP1's and MP2's gates to the CLK_I lane above the latch
+# Each pad grows toward the centre to the area that Metal1 needs.
+foreach device [list $MP1 $MP2] grow {right left} {
+    set x [device::centre_x [lindex [dict get $device pads] 0]]
+    draw::via1 $x $clock_pad_row horizontal vertical
+    draw::area_rect m1 [expr {$x - $reach}] [expr {$clock_pad_row - $flank}] \
+        [expr {$x + $reach}] [expr {$clock_pad_row + $flank}] $rules::metal1_area $grow
+    draw::vwire m2 $x $clock_pad_row $clock_i_row
+}
+draw::hwire m2 $clock_i_row [expr {[column_x $MP1 left] - $rules::metal2_half}] \
+    [expr {$clock_i_riser + $rules::metal2_half}]
+
+# Contact the network gates below the strip
+# A and A_N move out to leave TAIL a straight path down the centre line;
+# B drops apart from A and B_N, and B_N lands on the pin tracks beside the
+# strip ends. Each contact's Metal1 widens away from the centre line, so
+# that it stays low and clear of N2's lane, and ends 0.05 um past the
+# contact, the end enclosure that M1.c1 asks for.
+set gate_x [dict create MN4 -1.60 MN1 -0.96 MN5 -0.48 MN6 0.48 MN3 0.96 MN2 1.60]
+set drop_x [dict create MN4 -1.68 MN1 -1.175 MN5 -0.48 MN6 0.48 MN3 1.175 MN2 1.68]
+set island_edge [dict create MN4 -1.905 MN1 -0.96 MN5 -0.70 MN6 0.70 MN3 0.96 MN2 1.905]
+set island_bottom [expr {$vss + $rules::supply_rail_width / 2.0 + $rules::metal1_space}]
+set island_top [expr {$gate_row + $rules::contact_size / 2.0 + 0.05}]
+foreach name $network_names {
+    set x [at [dict get $gate_x $name]]
+    set via_x [at [dict get $drop_x $name]]
+    set edge [at [dict get $island_edge $name]]
+    device::gate_contact [set $name] $x $gate_row
+    set left [expr {min($x - $rules::contact_size / 2.0, $via_x - $reach, $edge)}]
+    set right [expr {max($x + $rules::contact_size / 2.0, $via_x + $reach, $edge)}]
+    draw::area_rect m1 $left $island_bottom $right $island_top $rules::metal1_area up
+    draw::via1 $via_x $gate_row horizontal vertical
+    dict set drop_x $name $via_x
+}
+
+# Join N2 on the lower lane and N1 on the upper lane
+# The two nodes interleave along the strip, so each takes its own Metal2
+# lane over the diffusion. The lanes are alike; their heights balance what
+# each one couples to.
+foreach {lane first first_side second second_side} [list \
+    $lower_lane $MN4 left $MN6 right \
+    $upper_lane $MN5 left $MN2 right] {
+    set x1 [column_x $first $first_side]
+    set x2 [column_x $second $second_side]
+    draw::stretch m1 [dict get $first $first_side] $lane
+    draw::stretch m1 [dict get $second $second_side] $lane
+    draw::via1 $x1 $lane horizontal
+    draw::via1 $x2 $lane horizontal
+    draw::hwire m2 $lane [expr {$x1 - $reach}] [expr {$x2 + $reach}]
+}
 puts "xor2: network drawn"
 
-# Take each network gate to Metal2
-# The pad grows sideways and down to the 0.09 um2 that Metal1 needs.
-foreach device [list $MN4 $MN1 $MN5 $MN6 $MN3 $MN2] {
-    set x [centre_x $device pads]
-    draw::via1 $x $lower_nmos_gates horizontal
-    draw::rect m1 [expr {$x - 0.18}] [expr {$lower_nmos_gates - $reach}] [expr {$x + 0.18}] [expr {$lower_nmos_gates + $flank}]
+# Take TAIL down the centre line to Q1's upper row
+set tail_x [at 0.0]
+set tail_row [device::centre_y [dict get $MQ1 top]]
+column_line $MN5 right $gate_row
+draw::via1 $tail_x $gate_row horizontal vertical
+draw::vwire m2 $tail_x $tail_row $gate_row
+draw::via1 $tail_x $tail_row horizontal vertical
+
+# Drop A and A_N beside TAIL and turn them onto the centre tracks below Q1
+foreach name {MN5 MN6} track {13 14} {
+    set x [dict get $drop_x $name]
+    set pin_x [pin::track $track]
+    draw::vwire m2 $x [expr {$input_turn_row - $rules::metal2_half}] $gate_row
+    draw::hwire m2 $input_turn_row [expr {min($x, $pin_x) - $rules::metal2_half}] \
+        [expr {max($x, $pin_x) + $rules::metal2_half}]
 }
 
-# Join B across the block on Metal3 below the clock rail
-set b_lane 1.98
-foreach device [list $MN1 $MN3] {
-    set x [centre_x $device pads]
-    draw::jumper $x [expr {$b_lane - $reach}] [expr {$lower_nmos_gates + $half}] 0.30
+# Draw the first input's pins
+# They reach below the clock rail, where a router can land a via from Metal3.
+set a_pin_top [expr {$input_turn_row + $rules::metal2_half}]
+pin::differential A 13 $a_pin_bottom $a_pin_top input
+pin::differential A_N 14 $a_pin_bottom $a_pin_top input
+
+# Join B on a Metal3 lane above VSS; its right drop is the pin
+# B's drops stay short beside A's. The B and B_N lanes keep the same
+# distance from the select and clock rails.
+set b_drop_bottom [expr {$gate_row + $reach - $pin_length}]
+foreach name {MN1 MN3} {
+    set x [dict get $drop_x $name]
+    draw::vwire m2 $x $b_drop_bottom $gate_row
     draw::via2 $x $b_lane vertical horizontal
 }
-draw::hwire m3 $b_lane [expr {[centre_x $MN1 pads] - $reach}] [expr {[centre_x $MN3 pads] + $reach}]
-pin::differential B 13 [expr {$b_lane - $reach}] 3.50 input
-draw::via2 [pin::track 13] $b_lane vertical horizontal
+draw::hwire m3 $b_lane [expr {[dict get $drop_x MN1] - $reach}] [expr {[dict get $drop_x MN3] + $reach}]
+pin::differential B 16 $b_drop_bottom [expr {$gate_row + $reach}] input
 
-# Join B_N across the block on Metal3 above the VSS rail
-set b_n_lane 4.29
-foreach device [list $MN4 $MN2] {
-    set x [centre_x $device pads]
-    draw::vwire m2 $x [expr {$lower_nmos_gates - $half}] [expr {$b_n_lane + $reach}]
+# Join B_N on a Metal3 lane below VSS; its right drop is the pin
+set b_n_drop_bottom [expr {$b_n_lane - $reach}]
+foreach name {MN4 MN2} {
+    set x [dict get $drop_x $name]
+    draw::vwire m2 $x $b_n_drop_bottom $gate_row
     draw::via2 $x $b_n_lane vertical horizontal
 }
-draw::hwire m3 $b_n_lane [expr {[centre_x $MN4 pads] - $reach}] [expr {[centre_x $MN2 pads] + $reach}]
-pin::differential B_N 12 2.95 [expr {$b_n_lane + $reach}] input
-draw::via2 [pin::track 12] $b_n_lane vertical horizontal
-
-# Draw A straight up from its gate
-pin::differential A 7 [expr {$lower_nmos_gates - $half}] 3.60 input
-
-# Bring A_N beside A on Metal3
-set a_n_lane 3.88
-set x [centre_x $MN6 pads]
-draw::vwire m2 $x [expr {$lower_nmos_gates - $half}] [expr {$a_n_lane + $reach}]
-draw::via2 $x $a_n_lane vertical horizontal
-draw::hwire m3 $a_n_lane [expr {[pin::track 8] - $reach}] [expr {$x + $reach}]
-pin::differential A_N 8 2.90 [expr {$a_n_lane + $reach}] input
-draw::via2 [pin::track 8] $a_n_lane vertical horizontal
+draw::hwire m3 $b_n_lane [expr {[dict get $drop_x MN4] - $reach}] [expr {[dict get $drop_x MN2] + $reach}]
+pin::differential B_N 17 $b_n_drop_bottom [expr {$gate_row + $reach}] input
 puts "xor2: inputs drawn"
 
-# Take D from Q1's lower strip up the centre
-set d_x [frame::x 0.0]
-set d_via [device::centre_y [dict get $MQ1 bottom]]
-draw::via1 $d_x $d_via horizontal
-draw::vwire m2 $d_x [expr {$d_via - $half}] [expr {$upper_nmos_gates + $half}]
+# Place C1a on its side left of Q1, clear of Q1's gate
+set MC1A [place MC1A sg13_lv_nmos bottom -x [expr {$c1a_right - [size MC1A width] / 2.0}] \
+    -y $c1a_row -rotate 90]
 
-# Join D to the resets' drains
-set d_branch 4.50
-draw::span m1 [dict get $MN8 right] [dict get $MN10 left]
-set d_block_x [expr {([centre_x $MN8 right] + [centre_x $MN10 left]) / 2.0}]
-lassign [dict get $MN8 right] x1 y1 x2 y2
-draw::rect m1 $x1 [expr {$d_branch - $reach}] [lindex [dict get $MN10 left] 2] $y1
-draw::via1 $d_block_x $d_branch vertical
-draw::hwire m2 $d_branch [expr {$d_block_x - $half}] [expr {$d_x + $half}]
+# Place the resets and the switch beyond C1a's widest size
+set MN8 [place MN8 sg13_lv_nmos bottom -x [at -3.605] -y $reset_row]
+set MN10 [place MN10 sg13_lv_nmos bottom -x [at -4.625] -y $switch_row]
+set MN9 [place MN9 sg13_lv_nmos bottom -x [at -5.645] -y $reset_row]
 
-# Join D to C1a's gate
-# This one via is C1a's only connection to D; its Metal1 pad is widened for area.
-draw::via1 $d_x $upper_nmos_gates horizontal
-draw::rect m1 [expr {$d_x - $line_width}] [expr {$upper_nmos_gates - $flank}] [expr {$d_x + $line_width}] [expr {$upper_nmos_gates + 0.20}]
-
-# Join E: MN10, MN9 and C1b's gate
-set e_lane 6.30
-set e_via 4.97
-foreach device [list $MN10 $MN9] column {right left} {
-    set x [centre_x $device $column]
-    draw::stretch m1 [dict get $device $column] [expr {$e_via - 0.27}]
-    draw::via1 $x $e_via vertical
-    draw::vwire m2 $x [expr {$e_via - $reach}] [expr {$e_lane + $half}]
+# Place C1b's two fingers left of the network
+set c1b_length [size MC1B length]
+set c1b_width [size MC1B width]
+set first_finger [expr {floor($c1b_width / 0.02 + 1e-6) * 0.01}]
+set c1b_devices [list]
+foreach width [list $first_finger [expr {$c1b_width - $first_finger}]] index {1 2} {
+    set finger_cell [device::generate sg13_lv_nmos $width $c1b_length 1 top]
+    lassign [dict get $device::shapes $finger_cell diffusion] x1 y1 x2 y2
+    set x [expr {$c1b_right - ($x2 - $x1) / 2.0}]
+    lappend c1b_devices [device::place MC1B_$index sg13_lv_nmos $width $c1b_length 1 top \
+        -x $x -y [expr {$c1b_bottom + $width / 2.0}]]
+    set c1b_right [expr {$c1b_right - ($x2 - $x1) - $rules::active_space}]
 }
-set c1b_gate [centre_x $MC1B pads]
-draw::via1 $c1b_gate $upper_nmos_gates horizontal
-draw::vwire m2 $c1b_gate [expr {$upper_nmos_gates - $half}] [expr {$e_lane + $half}]
-draw::hwire m2 $e_lane [expr {[centre_x $MN10 right] - $half}] [expr {$c1b_gate + $half}]
 
-# Take SEL from MN10's gate down to the select rail
-set sel_x $d_block_x
-lassign [gate_pad $MN10] x1 y1 x2 y2
-draw::rect m1 [expr {$sel_x - $reach}] $y1 $x2 $y2
-draw::via1 $sel_x $upper_nmos_gates horizontal
-draw::rect m2 [expr {$sel_x - 0.15}] [expr {$rules::select_rail_y - $flank}] \
-    [expr {$sel_x + 0.15}] [expr {$upper_nmos_gates + $flank}]
-draw::via2 $sel_x $rules::select_rail_y horizontal
-puts "xor2: D, E and SEL drawn"
+# Place the clock inverters right of Q1, each PMOS below its NMOS
+set MN11 [place MN11 sg13_lv_nmos none -x $clock_i_gate -y $lower_nmos_row]
+set MN7 [place MN7 sg13_lv_nmos none -x $clock_n_gate -y $lower_nmos_row]
+set MP6 [place MP6 sg13_lv_pmos none -x $clock_i_gate -y [expr {$lower_pmos_top - [size MP6 width] / 2.0}]]
+set MP5 [place MP5 sg13_lv_pmos none -x $clock_n_gate -y [expr {$lower_pmos_top - [size MP5 width] / 2.0}]]
+puts "xor2: lower half placed"
 
-# Bring CLK up to the clock inverter
-set clock_x [centre_x $MN7 pads]
-draw::via2 $clock_x $rules::clock_rail_y horizontal
-draw::vwire m2 $clock_x [expr {$rules::clock_rail_y - $half}] [expr {$upper_nmos_gates + $half}]
-draw::via1 $clock_x $upper_nmos_gates horizontal
-draw::span m1 [gate_pad $MN7] [gate_pad $MP5]
-lassign [gate_pad $MN7] x1 y1 x2 y2
-draw::rect poly [expr {$x1 - 0.02}] $y1 [expr {$x2 + 0.02}] [lindex [gate_pad $MP5] 3]
+# Join D: Q1's lower row, the reset's and the switch's drains
+set d_via [at -0.70]
+lassign [dict get $MQ1 bottom] x1 y1 x2 y2
+draw::rect m1 [expr {$d_via - $reach}] [expr {$d_lane - $flank}] [expr {$x1 + 0.16}] $y2
+draw::via1 $d_via $d_lane horizontal
+set d_strip [side_strip $MN10 right $d_lane]
+draw::rect m1 [expr {$d_strip - $line_half}] [expr {$d_lane - $flank}] \
+    [expr {[side_strip $MN8 left $d_lane] + $line_half}] [lindex [dict get $MN8 left] 3]
+set d_end [expr {$d_strip + 0.10}]
+draw::via1 $d_end $d_lane vertical
+draw::hwire m2 $d_lane [expr {$d_end - $rules::metal2_half}] [expr {$d_via + $reach}]
 
-# Join CLK_N of MN7 and MP5 outside the inverter
-set clock_n_x [frame::x -3.90]
-set mn7_via 4.85
-set mp5_via [device::centre_y [dict get $MP5 left]]
-foreach device [list $MN7 $MP5] y [list $mn7_via $mp5_via] {
-    lassign [dict get $device left] x1 y1 x2 y2
-    draw::rect m1 [expr {$clock_n_x - $flank}] [expr {$y - $reach}] $x2 [expr {$y + $reach}]
-    draw::stretch m1 [dict get $device left] $y
-    draw::via1 $clock_n_x $y vertical
+# Strap C1a's two rows and drop a Metal2 stub to the D lane
+lassign [dict get $MC1A bottom] x1 y1 x2 y2
+draw::vwire m1 [expr {$c1a_right - 0.10}] $y1 [lindex [dict get $MC1A top] 3] $line_width
+set hook_x [expr {$c1a_right - 0.14}]
+set hook_y [expr {($y1 + $y2) / 2.0}]
+draw::vwire m2 $hook_x $d_lane $hook_y
+
+# Join C1a to D
+# This one via is C1a's only connection to D.
+draw::via1 $hook_x $hook_y horizontal vertical
+
+# Tie C1a's gate to the lower VDD rail
+lassign [lindex [dict get $MC1A pads] 0] x1 y1 x2 y2
+draw::rect m1 $x1 $vdd_low $x2 $y2
+puts "xor2: D drawn"
+
+# Join E: the switch's and the reset's columns, up to C1b's strap
+set e_strap_row 4.31
+set e_left [side_strip $MN9 right $lower_nmos_row]
+set e_right [side_strip $MN10 left $lower_nmos_row]
+set e_x [expr {($e_left + $e_right) / 2.0}]
+draw::rect m1 [expr {$e_left - $line_half}] [expr {$lower_nmos_row - $line_half}] \
+    [expr {$e_right + $line_half}] [lindex [dict get $MN9 right] 3]
+draw::via1 $e_x $lower_nmos_row horizontal vertical
+draw::vwire m2 $e_x $lower_nmos_row $e_strap_row
+draw::via1 $e_x $e_strap_row horizontal vertical
+
+# Strap C1b's columns along its lower edge
+# The strap keeps 0.22 um from the VSS rail, the space of a wide line (M1.e).
+set columns [list]
+foreach device $c1b_devices {
+    lappend columns [dict get $device left] [dict get $device right]
 }
-draw::vwire m2 $clock_n_x [expr {$mn7_via - $reach}] [expr {$mp5_via + $reach}]
+set strap_left [tcl::mathfunc::min {*}[lmap column $columns {lindex $column 0}]]
+set strap_right [tcl::mathfunc::max {*}[lmap column $columns {lindex $column 2}]]
+set strap_top [expr {[lindex [lindex $columns 0] 1] + 0.03}]
+draw::rect m1 $strap_left [expr {$vss + $rules::supply_rail_width / 2.0 + 0.22}] $strap_right $strap_top
 
-# Run CLK_N over the reset gates
-set clock_n_line 5.90
-set clock_n_via [frame::x -2.45]
-draw::hwire m1 $clock_n_line [expr {$clock_n_via - $reach}] [lindex [gate_pad $MN9] 2] $line_width
+# Tie C1b's gates to the upper VDD rail
+set pads [lmap device $c1b_devices {lindex [dict get $device pads] 0}]
+draw::span m1 {*}$pads
+set riser_x [expr {([lindex $pads 0 0] + [lindex $pads 1 2]) / 2.0}]
+draw::vwire m1 $riser_x [lindex $pads 0 1] $vdd_high $line_width
+puts "xor2: E drawn"
+
+# Take SEL from the switch's gate up to the select rail
+# The via sits below the pad, clear of the switch's diffusion columns.
+lassign [lindex [dict get $MN10 pads] 0] x1 y1 x2 y2
+set sel_x [expr {($x1 + $x2) / 2.0}]
+set sel_y [expr {$y1 - 0.26}]
+draw::via1 $sel_x $sel_y vertical
+draw::area_rect m1 [expr {$sel_x - $flank}] [expr {$sel_y - $reach}] [expr {$sel_x + $flank}] $y2 \
+    $rules::metal1_area down
+draw::vwire m2 $sel_x $sel_y $rules::select_rail_y
+draw::via2 $sel_x $rules::select_rail_y vertical horizontal
+
+# Tie the resets' sources to VSS
+column_line $MN8 right $vss
+column_line $MN9 left $vss
+
+# Join each inverter's gates and contact them between PMOS and NMOS
+foreach {nmos pmos} [list $MN11 $MP6 $MN7 $MP5] {
+    set x [device::centre_x [dict get $nmos channel]]
+    device::gate_contact $nmos $x $inverter_gate_row
+    join_gates $nmos $pmos
+    draw::centred m1 $x $inverter_gate_row [expr {2 * $pad_half}] $line_width
+}
+
+# Tie the inverters' sources to the rails
+foreach nmos [list $MN11 $MN7] pmos [list $MP6 $MP5] {
+    column_line $nmos right $vss
+    column_line $pmos right $vdd_low
+}
+
+# Join CLK_I: the second inverter's drains and Q1's gate
+set clock_i_strip [side_strip $MN11 left [expr {$q1_row + $line_half}]]
+side_strip $MP6 left $q1_row
+lassign [lindex [dict get $MQ1 pads] 0] x1 y1 x2 y2
+draw::rect m1 $x1 [expr {$clock_i_turn_row - $flank}] [expr {$clock_i_strip + $line_half}] \
+    [expr {$q1_row + $line_half}]
+
+# Join CLK_N: the first inverter's drains and the second inverter's gate
+# The drain strip passes 0.18 um from the second inverter's VSS column.
+set clock_n_strip [expr {$clock_n_gate - 0.425}]
+draw::rect m1 [expr {$clock_n_strip - $line_half}] [lindex [dict get $MP5 left] 1] \
+    [expr {$clock_n_strip + $line_half}] [lindex [dict get $MN7 left] 3]
+draw::hwire m1 $inverter_gate_row $clock_i_gate [expr {$clock_n_strip + $line_half}] $line_width
+
+# Bring CLK from the clock rail to the first inverter's gate
+draw::hwire m1 $inverter_gate_row $clock_n_gate [expr {$clock_x + $reach}] $line_width
+draw::via1 $clock_x $inverter_gate_row horizontal vertical
+draw::jumper $clock_x [expr {$inverter_gate_row - $reach}] [expr {$rules::clock_rail_y + $reach}]
+draw::via2 $clock_x $rules::clock_rail_y vertical horizontal
+
+# Run CLK_N to the resets on a Metal2 lane below the lower NMOS row
+draw::via1 $clock_n_via $inverter_gate_row horizontal vertical
+draw::vwire m2 $clock_n_via $clock_n_lane $inverter_gate_row
 foreach device [list $MN8 $MN9] {
-    lassign [gate_pad $device] x1 y1 x2 y2
-    draw::rect m1 $x1 $y1 $x2 $clock_n_line
+    lassign [lindex [dict get $device pads] 0] x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    draw::vwire m1 $x $clock_n_lane $y2 $line_width
+    draw::via1 $x $clock_n_lane vertical horizontal
 }
-draw::via1 $clock_n_via $clock_n_line horizontal
-draw::hwire m2 $clock_n_line [expr {$clock_n_x - $half}] [expr {$clock_n_via + $reach}]
-puts "xor2: clock inverter drawn"
+set reset_far_x [device::centre_x [lindex [dict get $MN9 pads] 0]]
+draw::hwire m2 $clock_n_lane [expr {$reset_far_x - $reach}] [expr {$clock_n_via + $rules::metal2_half}]
 
-# Strap the two VDD rails inside the block
-# The vias sit on the cell edges, as the rails do, so that stacked blocks
-# share them instead of placing two vias too close.
+# Run CLK_I up the right side to the latch's clock lane
+draw::via1 $clock_i_strip $clock_i_turn_row horizontal
+draw::hwire m2 $clock_i_turn_row [expr {$clock_i_strip - $reach}] [expr {$clock_i_riser + $rules::metal2_half}]
+draw::vwire m2 $clock_i_riser [expr {$clock_i_turn_row - $rules::metal2_half}] \
+    [expr {$clock_i_row + $rules::metal2_half}]
+puts "xor2: clocks drawn"
+
+# Strap the two VDD rails at the left edge
+# Stacked blocks share the via on their common rail.
 set strap_inset 0.30
-foreach x [list $strap_inset [expr {$frame::width - $strap_inset}]] {
-    draw::via1 $x $vdd_low horizontal vertical
-    draw::via1 $x $vdd_high horizontal vertical
-    draw::vwire m2 $x $vdd_low $vdd_high
-}
+draw::via1 $strap_inset $vdd_low horizontal vertical
+draw::via1 $strap_inset $vdd_high horizontal vertical
+draw::vwire m2 $strap_inset $vdd_low $vdd_high
 
 # Finish the block
 frame::finish

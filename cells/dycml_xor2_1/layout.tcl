@@ -361,13 +361,15 @@ draw::hwire m2 $d_lane [expr {$d_end - $rules::metal2_half}] [expr {$d_via + $re
 # Strap C1a's two rows and drop a Metal2 stub to the D lane
 lassign [dict get $MC1A bottom] x1 y1 x2 y2
 draw::vwire m1 [expr {$c1a_right - 0.10}] $y1 [lindex [dict get $MC1A top] 3] $line_width
-set hook_x [expr {$c1a_right - 0.14}]
+# The hook sits 0.08 um inside C1a's right edge with its Metal1 upright,
+# which keeps 0.18 um from the gate pad at the narrowest size (M1.b).
+set hook_x [expr {$c1a_right - 0.08}]
 set hook_y [expr {($y1 + $y2) / 2.0}]
 draw::vwire m2 $hook_x $d_lane $hook_y
 
 # Join C1a to D
 # This one via is C1a's only connection to D.
-draw::via1 $hook_x $hook_y horizontal vertical
+draw::via1 $hook_x $hook_y vertical
 
 # Tie C1a's gate to the lower VDD rail
 lassign [lindex [dict get $MC1A pads] 0] x1 y1 x2 y2

@@ -118,6 +118,7 @@ proc join_gates {upper lower} {
 # The network sits under the select rail with its gate contacts toward VSS;
 # the latch sits above it with its own gates contacted toward the network.
 set gate_row 4.31
+set a_pin_bottom 3.25
 set b_lane 4.16
 set lower_lane 4.86
 set network_row 4.97
@@ -130,22 +131,21 @@ set clock_pad_row 6.98
 set clock_i_row 7.15
 
 # Set the rows of the lower half
-# The resets keep their gates 0.30 um from the tie's pSD (pSD.j).
+# The resets and the switch keep their gates 0.30 um from the tie's pSD
+# (pSD.j); their gate contacts sit below the D bar, toward the CLK_N lane.
 set clock_n_lane 1.40
 set lower_pmos_top 1.72
-set a_pin_bottom 1.85
 set inverter_gate_row 2.10
-set d_lane 2.20
+set reset_gate_row 2.05
+set d_bar_row 2.54
 set clock_i_turn_row 2.56
 set lower_nmos_row 2.59
-set input_turn_row 2.775
 set q1_row 2.91
 set c1a_row 2.95
-set switch_row 3.05
-set reset_row 3.15
+set strip_top 3.30
 set b_n_lane 3.40
 
-# Set the columns of the clocks, C1a and C1b
+# Set the columns of the clocks, the resets, the switch, C1a and C1b
 # C1a grows leftward from c1a_right and C1b from c1b_right, so every size in
 # the range keeps the same wiring.
 set clock_i_gate [at 1.385]
@@ -153,7 +153,10 @@ set clock_n_gate [at 2.455]
 set clock_n_via [at 1.59]
 set clock_i_riser [at 2.45]
 set clock_x [at 2.865]
-set c1a_right [at -1.06]
+set reset_near_x [at -1.18]
+set reset_far_x [at -2.20]
+set switch_x [at -3.22]
+set c1a_right [at -3.92]
 set c1b_right [at -2.28]
 set c1b_bottom 4.30
 
@@ -231,25 +234,41 @@ draw::hwire m2 $clock_i_row [expr {[column_x $MP1 left] - $rules::metal2_half}] 
     [expr {$clock_i_riser + $rules::metal2_half}]
 
 # Contact the network gates below the strip
-# A and A_N move out to leave TAIL a straight path down the centre line;
-# B drops apart from A and B_N, and B_N lands on the pin tracks beside the
-# strip ends. Each contact's Metal1 widens away from the centre line, so
-# that it stays low and clear of N2's lane, and ends 0.05 um past the
-# contact, the end enclosure that M1.c1 asks for.
-set gate_x [dict create MN4 -1.60 MN1 -0.96 MN5 -0.48 MN6 0.48 MN3 0.96 MN2 1.60]
-set drop_x [dict create MN4 -1.68 MN1 -1.175 MN5 -0.48 MN6 0.48 MN3 1.175 MN2 1.68]
-set island_edge [dict create MN4 -1.905 MN1 -0.96 MN5 -0.70 MN6 0.70 MN3 0.96 MN2 1.905]
+# A and A_N drop straight onto pin tracks 12 and 15, which leaves TAIL a
+# straight path down the centre line and keeps A out of the lower half;
+# their vias stand upright to clear B's contacts. B drops apart from A and
+# B_N, and B_N lands on the pin tracks beside the strip ends. Each
+# contact's Metal1 widens away from the centre line, so that it stays low
+# and clear of N2's lane, and ends 0.05 um past the contact, the end
+# enclosure that M1.c1 asks for.
+set gate_x [dict create MN4 -1.60 MN1 -1.10 MN5 -0.50 MN6 0.50 MN3 1.10 MN2 1.60]
+set drop_x [dict create MN4 -1.68 MN1 -1.175 MN5 -0.72 MN6 0.72 MN3 1.175 MN2 1.68]
+set island_edge [dict create MN4 -1.905 MN1 -1.10 MN5 -0.50 MN6 0.50 MN3 1.10 MN2 1.905]
+set via_pad [dict create MN4 horizontal MN1 horizontal MN5 vertical MN6 vertical MN3 horizontal MN2 horizontal]
 set island_bottom [expr {$vss + $rules::supply_rail_width / 2.0 + $rules::metal1_space}]
 set island_top [expr {$gate_row + $rules::contact_size / 2.0 + 0.05}]
+set upright_via_row [expr {$island_bottom + $reach}]
 foreach name $network_names {
     set x [at [dict get $gate_x $name]]
     set via_x [at [dict get $drop_x $name]]
     set edge [at [dict get $island_edge $name]]
+    set pad [dict get $via_pad $name]
+
+    # Stand an upright via on the island's lower edge, which it then fills
+    if {$pad eq "horizontal"} {
+        set via_half $reach
+        set via_y $gate_row
+        set top $island_top
+    } else {
+        set via_half $flank
+        set via_y $upright_via_row
+        set top [expr {$via_y + $reach}]
+    }
     device::gate_contact [set $name] $x $gate_row
-    set left [expr {min($x - $rules::contact_size / 2.0, $via_x - $reach, $edge)}]
-    set right [expr {max($x + $rules::contact_size / 2.0, $via_x + $reach, $edge)}]
-    draw::area_rect m1 $left $island_bottom $right $island_top $rules::metal1_area up
-    draw::via1 $via_x $gate_row horizontal vertical
+    set left [expr {min($x - $rules::contact_size / 2.0, $via_x - $via_half, $edge)}]
+    set right [expr {max($x + $rules::contact_size / 2.0, $via_x + $via_half, $edge)}]
+    draw::area_rect m1 $left $island_bottom $right $top $rules::metal1_area up
+    draw::via1 $via_x $via_y $pad vertical
     dict set drop_x $name $via_x
 }
 
@@ -278,20 +297,12 @@ draw::via1 $tail_x $gate_row horizontal vertical
 draw::vwire m2 $tail_x $tail_row $gate_row
 draw::via1 $tail_x $tail_row horizontal vertical
 
-# Drop A and A_N beside TAIL and turn them onto the centre tracks below Q1
-foreach name {MN5 MN6} track {13 14} {
-    set x [dict get $drop_x $name]
-    set pin_x [pin::track $track]
-    draw::vwire m2 $x [expr {$input_turn_row - $rules::metal2_half}] $gate_row
-    draw::hwire m2 $input_turn_row [expr {min($x, $pin_x) - $rules::metal2_half}] \
-        [expr {max($x, $pin_x) + $rules::metal2_half}]
-}
-
-# Draw the first input's pins
-# They reach below the clock rail, where a router can land a via from Metal3.
-set a_pin_top [expr {$input_turn_row + $rules::metal2_half}]
-pin::differential A 13 $a_pin_bottom $a_pin_top input
-pin::differential A_N 14 $a_pin_bottom $a_pin_top input
+# Draw the first input's pins, which are A's and A_N's drops
+# They reach below the B_N lane, where a router can land a via from Metal3,
+# and stop above Q1, so that no part of A passes over D.
+set a_pin_top [expr {$upright_via_row + $reach}]
+pin::differential A 12 $a_pin_bottom $a_pin_top input
+pin::differential A_N 15 $a_pin_bottom $a_pin_top input
 
 # Join B on a Metal3 lane above VSS; its right drop is the pin
 # B's drops stay short beside A's. The B and B_N lanes keep the same
@@ -316,14 +327,16 @@ draw::hwire m3 $b_n_lane [expr {[dict get $drop_x MN4] - $reach}] [expr {[dict g
 pin::differential B_N 17 $b_n_drop_bottom [expr {$gate_row + $reach}] input
 puts "xor2: inputs drawn"
 
-# Place C1a on its side left of Q1, clear of Q1's gate
+# Place the resets and the switch in a row left of Q1
+# Their columns from left to right are D E E VSS D VSS, and their tops
+# line up under the VSS rail.
+set MN10 [place MN10 sg13_lv_nmos none -x $switch_x -y [expr {$strip_top - [size MN10 width] / 2.0}]]
+set MN9 [place MN9 sg13_lv_nmos none -x $reset_far_x -y [expr {$strip_top - [size MN9 width] / 2.0}]]
+set MN8 [place MN8 sg13_lv_nmos none -x $reset_near_x -y [expr {$strip_top - [size MN8 width] / 2.0}]]
+
+# Place C1a on its side left of the switch
 set MC1A [place MC1A sg13_lv_nmos bottom -x [expr {$c1a_right - [size MC1A width] / 2.0}] \
     -y $c1a_row -rotate 90]
-
-# Place the resets and the switch beyond C1a's widest size
-set MN8 [place MN8 sg13_lv_nmos bottom -x [at -3.605] -y $reset_row]
-set MN10 [place MN10 sg13_lv_nmos bottom -x [at -4.625] -y $switch_row]
-set MN9 [place MN9 sg13_lv_nmos bottom -x [at -5.645] -y $reset_row]
 
 # Place C1b's two fingers left of the network
 set c1b_length [size MC1B length]
@@ -346,30 +359,29 @@ set MP6 [place MP6 sg13_lv_pmos none -x $clock_i_gate -y [expr {$lower_pmos_top 
 set MP5 [place MP5 sg13_lv_pmos none -x $clock_n_gate -y [expr {$lower_pmos_top - [size MP5 width] / 2.0}]]
 puts "xor2: lower half placed"
 
-# Join D: Q1's lower row, the reset's and the switch's drains
-set d_via [at -0.70]
-lassign [dict get $MQ1 bottom] x1 y1 x2 y2
-draw::rect m1 [expr {$d_via - $reach}] [expr {$d_lane - $flank}] [expr {$x1 + 0.16}] $y2
-draw::via1 $d_via $d_lane horizontal
-set d_strip [side_strip $MN10 right $d_lane]
-draw::rect m1 [expr {$d_strip - $line_half}] [expr {$d_lane - $flank}] \
-    [expr {[side_strip $MN8 left $d_lane] + $line_half}] [lindex [dict get $MN8 left] 3]
-set d_end [expr {$d_strip + 0.10}]
-draw::via1 $d_end $d_lane vertical
-draw::hwire m2 $d_lane [expr {$d_end - $rules::metal2_half}] [expr {$d_via + $reach}]
+# Contact the resets' and the switch's gates below the D bar
+# Each gate crosses under the bar to a contact well below it, toward the
+# CLK_N lane, so that no gate contact stands beside a D column.
+foreach device [list $MN10 $MN9 $MN8] {
+    set x [device::centre_x [dict get $device channel]]
+    device::gate_contact $device $x $reset_gate_row
+    draw::centred m1 $x $reset_gate_row [expr {2 * $pad_half}] $line_width
+}
 
-# Strap C1a's two rows and drop a Metal2 stub to the D lane
+# Join D on one Metal1 bar: Q1's lower row, the reset's and the switch's drains
+lassign [dict get $MQ1 bottom] x1 y1 x2 y2
+set d_left [lindex [dict get $MN10 left] 0]
+draw::hwire m1 $d_bar_row $d_left [expr {$x1 + 0.16}] $line_width
+draw::stretch m1 [dict get $MN10 left] $d_bar_row
+draw::stretch m1 [dict get $MN8 left] $d_bar_row
+
+# Strap C1a's two rows at its right edge
 lassign [dict get $MC1A bottom] x1 y1 x2 y2
-draw::vwire m1 [expr {$c1a_right - 0.10}] $y1 [lindex [dict get $MC1A top] 3] $line_width
-# The hook sits 0.08 um inside C1a's right edge with its Metal1 upright,
-# which keeps 0.18 um from the gate pad at the narrowest size (M1.b).
-set hook_x [expr {$c1a_right - 0.08}]
-set hook_y [expr {($y1 + $y2) / 2.0}]
-draw::vwire m2 $hook_x $d_lane $hook_y
+set c1a_strap [expr {$c1a_right - 0.10}]
+draw::vwire m1 $c1a_strap $y1 [lindex [dict get $MC1A top] 3] $line_width
 
 # Join C1a to D
-# This one via is C1a's only connection to D.
-draw::via1 $hook_x $hook_y vertical
+draw::hwire m1 $d_bar_row [expr {$c1a_strap - $line_half}] [expr {$d_left + $line_half}] $line_width
 
 # Tie C1a's gate to the lower VDD rail
 lassign [lindex [dict get $MC1A pads] 0] x1 y1 x2 y2
@@ -378,14 +390,18 @@ puts "xor2: D drawn"
 
 # Join E: the switch's and the reset's columns, up to C1b's strap
 set e_strap_row 4.31
-set e_left [side_strip $MN9 right $lower_nmos_row]
-set e_right [side_strip $MN10 left $lower_nmos_row]
-set e_x [expr {($e_left + $e_right) / 2.0}]
-draw::rect m1 [expr {$e_left - $line_half}] [expr {$lower_nmos_row - $line_half}] \
-    [expr {$e_right + $line_half}] [lindex [dict get $MN9 right] 3]
-draw::via1 $e_x $lower_nmos_row horizontal vertical
-draw::vwire m2 $e_x $lower_nmos_row $e_strap_row
+lassign [dict get $MN10 right] x1 y1 x2 y2
+lassign [dict get $MN9 left] left_x1 left_y1 left_x2 left_y2
+draw::rect m1 $x1 $left_y1 $left_x2 $left_y2
+set e_x [expr {([column_x $MN10 right] + [column_x $MN9 left]) / 2.0}]
+set e_y [expr {($left_y1 + $left_y2) / 2.0}]
+draw::via1 $e_x $e_y horizontal vertical
+draw::vwire m2 $e_x $e_y $e_strap_row
 draw::via1 $e_x $e_strap_row horizontal vertical
+
+# Fill the notch between the via and C1b's nearer column
+set c1b_column [dict get [lindex $c1b_devices 0] right]
+draw::rect m1 $e_x [expr {$e_strap_row - $flank}] [lindex $c1b_column 2] [expr {$e_strap_row + $flank}]
 
 # Strap C1b's columns along its lower edge
 # The strap keeps 0.22 um from the VSS rail, the space of a wide line (M1.e).
@@ -406,19 +422,18 @@ draw::vwire m1 $riser_x [lindex $pads 0 1] $vdd_high $line_width
 puts "xor2: E drawn"
 
 # Take SEL from the switch's gate up to the select rail
-# The via sits below the pad, clear of the switch's diffusion columns.
-lassign [lindex [dict get $MN10 pads] 0] x1 y1 x2 y2
-set sel_x [expr {($x1 + $x2) / 2.0}]
-set sel_y [expr {$y1 - 0.26}]
+# The via sits below the contact, and the riser crosses D's bar once.
+set sel_x [device::centre_x [dict get $MN10 channel]]
+set sel_y [expr {$reset_gate_row - 0.26}]
 draw::via1 $sel_x $sel_y vertical
-draw::area_rect m1 [expr {$sel_x - $flank}] [expr {$sel_y - $reach}] [expr {$sel_x + $flank}] $y2 \
-    $rules::metal1_area down
+draw::area_rect m1 [expr {$sel_x - $flank}] [expr {$sel_y - $reach}] [expr {$sel_x + $flank}] \
+    [expr {$reset_gate_row + $line_half}] $rules::metal1_area down
 draw::vwire m2 $sel_x $sel_y $rules::select_rail_y
 draw::via2 $sel_x $rules::select_rail_y vertical horizontal
 
 # Tie the resets' sources to VSS
 column_line $MN8 right $vss
-column_line $MN9 left $vss
+column_line $MN9 right $vss
 
 # Join each inverter's gates and contact them between PMOS and NMOS
 foreach {nmos pmos} [list $MN11 $MP6 $MN7 $MP5] {
@@ -437,9 +452,12 @@ foreach nmos [list $MN11 $MN7] pmos [list $MP6 $MP5] {
 # Join CLK_I: the second inverter's drains and Q1's gate
 set clock_i_strip [side_strip $MN11 left [expr {$q1_row + $line_half}]]
 side_strip $MP6 left $q1_row
+# The join stays level with Q1's gate pad, clear of D's row, and a block
+# under it fills the notch above the lane's via.
 lassign [lindex [dict get $MQ1 pads] 0] x1 y1 x2 y2
-draw::rect m1 $x1 [expr {$clock_i_turn_row - $flank}] [expr {$clock_i_strip + $line_half}] \
-    [expr {$q1_row + $line_half}]
+draw::rect m1 $x1 $y1 [expr {$clock_i_strip + $line_half}] [expr {$q1_row + $line_half}]
+draw::rect m1 [expr {$clock_i_strip - $reach}] [expr {$clock_i_turn_row - $flank}] \
+    [expr {$clock_i_strip + $line_half}] $y1
 
 # Join CLK_N: the first inverter's drains and the second inverter's gate
 # The drain strip passes 0.18 um from the second inverter's VSS column.
@@ -457,13 +475,10 @@ draw::via2 $clock_x $rules::clock_rail_y vertical horizontal
 # Run CLK_N to the resets on a Metal2 lane below the lower NMOS row
 draw::via1 $clock_n_via $inverter_gate_row horizontal vertical
 draw::vwire m2 $clock_n_via $clock_n_lane $inverter_gate_row
-foreach device [list $MN8 $MN9] {
-    lassign [lindex [dict get $device pads] 0] x1 y1 x2 y2
-    set x [expr {($x1 + $x2) / 2.0}]
-    draw::vwire m1 $x $clock_n_lane $y2 $line_width
+foreach x [list $reset_near_x $reset_far_x] {
+    draw::vwire m1 $x $clock_n_lane $reset_gate_row $line_width
     draw::via1 $x $clock_n_lane vertical horizontal
 }
-set reset_far_x [device::centre_x [lindex [dict get $MN9 pads] 0]]
 draw::hwire m2 $clock_n_lane [expr {$reset_far_x - $reach}] [expr {$clock_n_via + $rules::metal2_half}]
 
 # Run CLK_I up the right side to the latch's clock lane

@@ -14,6 +14,7 @@ build/gds/%.gds build/lef/%.lef: cells/%/layout.tcl $(wildcard layout/*.tcl)
 	@echo "make: drawing $*"
 	CELL=$* $(MAGIC) layout/build.tcl > build/log/$*.magic.log 2>&1 || { tail -20 build/log/$*.magic.log; exit 1; }
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
+	@sed -i '1i # $* abstract, written by Magic from cells/$*/layout.tcl; regenerate with make views' build/lef/$*.lef
 
 # Refresh the committed LEF, which signoff compares with a fresh build
 views: all

@@ -81,7 +81,9 @@ Findings of the first review
      - The faults ``xor_rails_swapped``, ``c1_contact_removed`` and
        ``q1_width_past_tolerance`` are built with
        ``make gds CELL=dycml_xor2_1`` and tried with
-       ``signoff run signoff/dycml.toml --only faults``.
+       ``signoff run signoff/dycml.toml --only faults``. The last one sets
+       Q1 to 1.015 um in the layout's size table, and the kit's generator
+       draws it 1.02 um wide, because it rounds such a width up.
    * - R9
      - Two faults relied on one row that might be pending.
      - medium

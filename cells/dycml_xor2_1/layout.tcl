@@ -119,7 +119,6 @@ proc join_gates {upper lower} {
 # the latch sits above it with its own gates contacted toward the network.
 set gate_row 4.31
 set a_pin_bottom 3.25
-set b_lane 4.16
 set lower_lane 4.86
 set network_row 4.97
 set upper_lane 5.27
@@ -137,13 +136,13 @@ set clock_n_lane 1.40
 set lower_pmos_top 1.72
 set inverter_gate_row 2.10
 set reset_gate_row 2.05
+set clock_n_gate_row 1.85
 set d_bar_row 2.54
 set clock_i_turn_row 2.56
 set lower_nmos_row 2.59
 set q1_row 2.91
 set c1a_row 2.95
 set strip_top 3.30
-set b_n_lane 3.40
 
 # Set the columns of the clocks, the resets, the switch, C1a and C1b
 # C1a grows leftward from c1a_right and C1b from c1b_right, so every size in
@@ -152,11 +151,15 @@ set clock_i_gate [at 1.385]
 set clock_n_gate [at 2.455]
 set clock_n_via [at 1.59]
 set clock_i_riser [at 2.45]
+set clock_i_step_row 3.20
+set clock_i_outer [expr {$frame::width - 0.30}]
+set clock_i_mirror [expr {2 * $centre - $clock_i_outer + 0.02}]
+set clock_i_mirror_bottom 4.67
 set clock_x [at 2.865]
 set reset_near_x [at -1.18]
 set reset_far_x [at -2.20]
 set switch_x [at -3.22]
-set c1a_right [at -3.92]
+set c1a_right [at -4.12]
 set c1b_right [at -2.28]
 set c1b_bottom 4.30
 
@@ -230,11 +233,16 @@ foreach device [list $MP1 $MP2] grow {right left} {
         [expr {$x + $reach}] [expr {$clock_pad_row + $flank}] $rules::metal1_area $grow
     draw::vwire m2 $x $clock_pad_row $clock_i_row
 }
-draw::hwire m2 $clock_i_row [expr {[column_x $MP1 left] - $rules::metal2_half}] \
-    [expr {$clock_i_riser + $rules::metal2_half}]
+draw::hwire m2 $clock_i_row [expr {$clock_i_mirror - $rules::metal2_half}] \
+    [expr {$clock_i_outer + $rules::metal2_half}]
+
+# Mirror the upper part of the CLK_I riser left of the network
+# N1 and N2 then see CLK_I alike from both ends of their lanes. The stub
+# sits 0.02 um right of the true mirror, 0.21 um from the SEL via.
+draw::vwire m2 $clock_i_mirror $clock_i_mirror_bottom [expr {$clock_i_row + $rules::metal2_half}]
 
 # Contact the network gates below the strip
-# A and A_N drop straight onto pin tracks 12 and 15, which leaves TAIL a
+# A and A_N drop straight down on tracks 12 and 15, which leaves TAIL a
 # straight path down the centre line and keeps A out of the lower half;
 # their vias stand upright to clear B's contacts. B drops apart from A and
 # B_N, and B_N lands on the pin tracks beside the strip ends. Each
@@ -272,21 +280,31 @@ foreach name $network_names {
     dict set drop_x $name $via_x
 }
 
-# Join N2 on the lower lane and N1 on the upper lane
-# The two nodes interleave along the strip, so each takes its own Metal2
-# lane over the diffusion. The lanes are alike; their heights balance what
-# each one couples to.
-foreach {lane first first_side second second_side} [list \
-    $lower_lane $MN4 left $MN6 right \
-    $upper_lane $MN5 left $MN2 right] {
+# Join N2 and N1 on two Metal2 lanes over the diffusion
+# The nodes interleave along the strip and pass each other over its middle,
+# N2 on the lower lane and N1 on the upper. Each steps to the other lane
+# past the middle, so each runs on both lanes and the pair is mirrored
+# about the centre line.
+set lane_step 1.095
+set half $rules::metal2_half
+foreach {first first_side first_lane second second_side second_lane step} [list \
+    $MN4 left $upper_lane $MN6 right $lower_lane [at -$lane_step] \
+    $MN5 left $upper_lane $MN2 right $lower_lane [at $lane_step]] {
     set x1 [column_x $first $first_side]
     set x2 [column_x $second $second_side]
-    draw::stretch m1 [dict get $first $first_side] $lane
-    draw::stretch m1 [dict get $second $second_side] $lane
-    draw::via1 $x1 $lane horizontal
-    draw::via1 $x2 $lane horizontal
-    draw::hwire m2 $lane [expr {$x1 - $reach}] [expr {$x2 + $reach}]
+    draw::stretch m1 [dict get $first $first_side] $first_lane
+    draw::stretch m1 [dict get $second $second_side] $second_lane
+    draw::via1 $x1 $first_lane horizontal
+    draw::via1 $x2 $second_lane horizontal
+    draw::hwire m2 $first_lane [expr {$x1 - $reach}] [expr {$step + $half}]
+    draw::vwire m2 $step [expr {$lower_lane - $half}] [expr {$upper_lane + $half}]
+    draw::hwire m2 $second_lane [expr {$step - $half}] [expr {$x2 + $reach}]
 }
+
+# Run N2's lane on toward the CLK_I stub left of the network
+# N1's lane ends about as near to the CLK_I riser on the right.
+set n2_end [expr {[column_x $MN4 left] - $reach}]
+draw::hwire m2 $upper_lane [expr {$n2_end - 0.34}] $n2_end
 puts "xor2: network drawn"
 
 # Take TAIL down the centre line to Q1's upper row
@@ -297,34 +315,87 @@ draw::via1 $tail_x $gate_row horizontal vertical
 draw::vwire m2 $tail_x $tail_row $gate_row
 draw::via1 $tail_x $tail_row horizontal vertical
 
-# Draw the first input's pins, which are A's and A_N's drops
-# They reach below the B_N lane, where a router can land a via from Metal3,
-# and stop above Q1, so that no part of A passes over D.
+# Set the lanes of the inputs below the network
+# B and B_N share two Metal3 lanes and cross on the centre line, so that
+# each runs half its length on either lane and sees the same of the rails.
+# A_N crosses the tail on a Metal4 lane below them.
+set b_high_lane $gate_row
+set b_low_lane [expr {$gate_row - 0.42}]
+set a_n_lane 3.35
+set lane_left [expr {[dict get $drop_x MN4] - $reach}]
+set lane_right [expr {[dict get $drop_x MN2] + $reach}]
+set twist_right [at 0.46]
+set twist_left [at -0.46]
+
+# Widen B's left via on the high lane to Metal2's area
+# It keeps 0.21 um from A's drop on its right.
+set b_via_x [dict get $drop_x MN1]
+set b_via_bottom [expr {$b_high_lane - 0.24}]
+draw::rect m2 [expr {$b_via_x - 0.16}] $b_via_bottom [expr {$b_via_x + 0.145}] [expr {$b_high_lane + 0.24}]
+
+# Draw the first input's pins, A on its drop and A_N on the next track
+# A_N's pin stops below B's left via, and A's drop stops above Q1, so
+# that no part of A passes over D.
 set a_pin_top [expr {$upright_via_row + $reach}]
+set a_n_pin_top [expr {$b_via_bottom - $rules::metal2_space}]
+set a_n_pin_bottom [expr {$a_n_pin_top - $pin_length}]
 pin::differential A 12 $a_pin_bottom $a_pin_top input
-pin::differential A_N 15 $a_pin_bottom $a_pin_top input
+pin::differential A_N 11 $a_n_pin_bottom $a_n_pin_top input
 
-# Join B on a Metal3 lane above VSS; its right drop is the pin
-# B's drops stay short beside A's. The B and B_N lanes keep the same
-# distance from the select and clock rails.
-set b_drop_bottom [expr {$gate_row + $reach - $pin_length}]
-foreach name {MN1 MN3} {
-    set x [dict get $drop_x $name]
-    draw::vwire m2 $x $b_drop_bottom $gate_row
-    draw::via2 $x $b_lane vertical horizontal
+# Take A_N from its drop over the tail to its pin
+# Each via's Metal3 grows leftward to the 0.144 um2 that Metal3 needs as
+# Metal2 does, the right one away from B's pin.
+set a_n_drop [dict get $drop_x MN6]
+set a_n_pin [pin::track 11]
+draw::vwire m2 $a_n_drop [expr {$a_n_lane - $reach}] $upright_via_row
+foreach x [list $a_n_drop $a_n_pin] {
+    draw::via2 $x $a_n_lane vertical horizontal
+    draw::via via3 m3 m4 $x $a_n_lane horizontal horizontal
+    draw::area_rect m3 [expr {$x - $reach}] [expr {$a_n_lane - 0.13}] [expr {$x + $reach}] \
+        [expr {$a_n_lane + 0.13}] $rules::metal2_area left
 }
-draw::hwire m3 $b_lane [expr {[dict get $drop_x MN1] - $reach}] [expr {[dict get $drop_x MN3] + $reach}]
-pin::differential B 16 $b_drop_bottom [expr {$gate_row + $reach}] input
+draw::hwire m4 $a_n_lane [expr {$a_n_pin - $reach}] [expr {$a_n_drop + $reach}]
 
-# Join B_N on a Metal3 lane below VSS; its right drop is the pin
-set b_n_drop_bottom [expr {$b_n_lane - $reach}]
-foreach name {MN4 MN2} {
+# Give A's drop a Metal3 strip between A_N's vias
+# It sees the CLK rail and the low lane as A_N's vias do.
+set a_drop [dict get $drop_x MN5]
+draw::via2 $a_drop $a_n_lane vertical vertical
+draw::rect m3 [expr {$a_drop - $flank}] [expr {$a_n_lane - 0.13}] [expr {$a_drop - $flank + 0.90}] \
+    [expr {$a_n_lane + 0.13}]
+
+# Drop B and B_N to their lanes
+# B takes the high lane on the left and the low lane on the right; B_N
+# takes the other two halves. The right drops are the pins.
+foreach {name lane} [list MN1 $b_high_lane MN3 $b_low_lane MN4 $b_low_lane MN2 $b_high_lane] {
     set x [dict get $drop_x $name]
-    draw::vwire m2 $x $b_n_drop_bottom $gate_row
-    draw::via2 $x $b_n_lane vertical horizontal
+    draw::vwire m2 $x [expr {$lane - $reach}] $gate_row
+    draw::via2 $x $lane vertical horizontal
 }
-draw::hwire m3 $b_n_lane [expr {[dict get $drop_x MN4] - $reach}] [expr {[dict get $drop_x MN2] + $reach}]
-pin::differential B_N 17 $b_n_drop_bottom [expr {$gate_row + $reach}] input
+set b_pin_bottom [expr {$gate_row + $reach - $pin_length}]
+pin::differential B 16 $b_pin_bottom [expr {$gate_row + $reach}] input
+pin::differential B_N 17 $b_pin_bottom [expr {$gate_row + $reach}] input
+
+# Run B's halves on Metal3, joined across the lanes on the centre line
+draw::hwire m3 $b_high_lane $lane_left [expr {$centre + $half}]
+draw::vwire m3 $centre [expr {$b_low_lane - $half}] [expr {$b_high_lane + $half}]
+draw::hwire m3 $b_low_lane [expr {$centre - $half}] $lane_right
+
+# Run B_N's halves on Metal3, joined over B's crossing on Metal4
+# The Metal4 join lies above A_N's lane, where B's would couple to A_N alone.
+draw::hwire m3 $b_low_lane $lane_left $twist_left
+draw::hwire m3 $b_high_lane $twist_right $lane_right
+draw::via via3 m3 m4 $twist_left $b_low_lane horizontal horizontal
+draw::via via3 m3 m4 $twist_right $b_high_lane horizontal horizontal
+draw::hwire m4 $b_low_lane [expr {$twist_left - $reach}] [expr {$centre + $half}]
+draw::vwire m4 $centre [expr {$b_low_lane - $half}] [expr {$b_high_lane + $half}]
+draw::hwire m4 $b_high_lane [expr {$centre - $half}] [expr {$twist_right + $reach}]
+
+# Shield the left end of N2's lane from the CLK_N lane with VSS
+# Metal2 couples far along open sight lines, and N1 has no such view of CLK_N.
+set shield_right [expr {[dict get $drop_x MN4] - $flank - $rules::metal2_space}]
+set shield_left [expr {$shield_right - 0.40}]
+draw::via1 [expr {($shield_left + $shield_right) / 2.0}] $vss horizontal
+draw::rect m2 $shield_left [expr {$vss - 0.185}] $shield_right [expr {$vss + 0.185}]
 puts "xor2: inputs drawn"
 
 # Place the resets and the switch in a row left of Q1
@@ -361,11 +432,12 @@ puts "xor2: lower half placed"
 
 # Contact the resets' and the switch's gates below the D bar
 # Each gate crosses under the bar to a contact well below it, toward the
-# CLK_N lane, so that no gate contact stands beside a D column.
-foreach device [list $MN10 $MN9 $MN8] {
+# CLK_N lane, so that no gate contact stands beside a D column. The resets'
+# contacts sit lower still, which keeps D's coupling to CLK_N down.
+foreach device [list $MN10 $MN9 $MN8] row [list $reset_gate_row $clock_n_gate_row $clock_n_gate_row] {
     set x [device::centre_x [dict get $device channel]]
-    device::gate_contact $device $x $reset_gate_row
-    draw::centred m1 $x $reset_gate_row [expr {2 * $pad_half}] $line_width
+    device::gate_contact $device $x $row
+    draw::centred m1 $x $row [expr {2 * $pad_half}] $line_width
 }
 
 # Join D on one Metal1 bar: Q1's lower row, the reset's and the switch's drains
@@ -380,8 +452,20 @@ lassign [dict get $MC1A bottom] x1 y1 x2 y2
 set c1a_strap [expr {$c1a_right - 0.10}]
 draw::vwire m1 $c1a_strap $y1 [lindex [dict get $MC1A top] 3] $line_width
 
+# Land a Metal2 hop on D between C1a and the switch
+# The hop steps up to C1a's upper row, which keeps the two vias and their
+# Metal1 pads apart, and it keeps 0.4 um from the SEL riser.
+set c1a_via_x [expr {$c1a_right - 0.06}]
+set c1a_via_row [device::centre_y [dict get $MC1A top]]
+set hop_x [expr {$c1a_right + 0.29}]
+set hop_row [expr {$c1a_via_row - 0.405}]
+draw::via1 $hop_x $hop_row vertical
+draw::rect m1 $hop_x [expr {$d_bar_row - $line_half}] $d_left [expr {$hop_row + $reach}]
+draw::hwire m2 [expr {($hop_row + $c1a_via_row) / 2.0}] [expr {$c1a_via_x - $rules::metal2_half}] \
+    [expr {$hop_x + $rules::metal2_half}]
+
 # Join C1a to D
-draw::hwire m1 $d_bar_row [expr {$c1a_strap - $line_half}] [expr {$d_left + $line_half}] $line_width
+draw::via1 $c1a_via_x $c1a_via_row vertical
 
 # Tie C1a's gate to the lower VDD rail
 lassign [lindex [dict get $MC1A pads] 0] x1 y1 x2 y2
@@ -476,15 +560,21 @@ draw::via2 $clock_x $rules::clock_rail_y vertical horizontal
 draw::via1 $clock_n_via $inverter_gate_row horizontal vertical
 draw::vwire m2 $clock_n_via $clock_n_lane $inverter_gate_row
 foreach x [list $reset_near_x $reset_far_x] {
-    draw::vwire m1 $x $clock_n_lane $reset_gate_row $line_width
+    draw::vwire m1 $x $clock_n_lane $clock_n_gate_row $line_width
     draw::via1 $x $clock_n_lane vertical horizontal
 }
 draw::hwire m2 $clock_n_lane [expr {$reset_far_x - $reach}] [expr {$clock_n_via + $rules::metal2_half}]
 
 # Run CLK_I up the right side to the latch's clock lane
+# Above the CLK jumper the riser steps out toward the cell edge, away from
+# the end of N1's lane, which would otherwise couple to CLK_I alone.
 draw::via1 $clock_i_strip $clock_i_turn_row horizontal
 draw::hwire m2 $clock_i_turn_row [expr {$clock_i_strip - $reach}] [expr {$clock_i_riser + $rules::metal2_half}]
 draw::vwire m2 $clock_i_riser [expr {$clock_i_turn_row - $rules::metal2_half}] \
+    [expr {$clock_i_step_row + $rules::metal2_half}]
+draw::hwire m2 $clock_i_step_row [expr {$clock_i_riser - $rules::metal2_half}] \
+    [expr {$clock_i_outer + $rules::metal2_half}]
+draw::vwire m2 $clock_i_outer [expr {$clock_i_step_row - $rules::metal2_half}] \
     [expr {$clock_i_row + $rules::metal2_half}]
 puts "xor2: clocks drawn"
 

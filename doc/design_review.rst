@@ -135,12 +135,15 @@ held for the plan are listed here.
        swing goes as one over the output load, and a gate holds its band
        only in a narrow window around 2 fF.
      - The case holds. The rating of dycml_xor2_1 is stated as a window of
-       1.75 fF to 2.25 fF, and the swing is benched at both ends. A gate
-       that drives two inputs and wiring, as in the demonstrator, needs a
-       cell rated for that load, which the kit does not have yet.
+       1.75 fF to 2.25 fF, and the swing is benched at both ends. After
+       extraction the 0.4 V setting misses the band at some ends of that
+       window. A gate that drives two inputs and wiring, as in the
+       demonstrator, needs a cell rated for that load, which the kit does not
+       have yet.
      - Rows ``xor2_window_swing_0v4`` and ``xor2_window_swing_0v8`` of the
-       bench ``dycml_xor2_1_window``. The routed check of each X and X_N
-       net against its window and the larger rating are *open*.
+       bench ``dycml_xor2_1_window``. The misses of the first, the routed
+       check of each X and X_N net against its window and the larger rating
+       are *open*.
    * - S2
      - Unequal wiring on X and X_N makes the supply charge depend on data.
      - The case holds at the 0.8 V setting, where the charge that moves

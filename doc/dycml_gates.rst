@@ -61,10 +61,12 @@ and a drooping high side reduces it.
 Ratings
 -------
 
-The swing bands of the specification hold for an output load of 1.75 fF to
-2.25 fF on each of X and X_N, and for CLK edges at the cell of 20 ps to
-200 ps. At the 0.4 V setting the swing falls nearly as one over the output
-load, so a larger load needs a cell rated for it.
+The cell is rated for an output load of 1.75 fF to 2.25 fF on each of X and
+X_N, and for CLK edges at the cell of 20 ps to 200 ps. At the 0.8 V setting
+the swing stays in its band over that whole window. At the 0.4 V setting the
+swing falls nearly as one over the output load, and it leaves the band at
+some ends of the window, mostly for the input pair A = B = 1. The points
+that miss are listed in ``signoff/pending``. A larger load needs a cell rated for it.
 
 Cascading
 ---------

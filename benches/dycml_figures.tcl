@@ -121,8 +121,18 @@ proc evaluations {waves} {
         set x_n [value_at $times [dict get $waves 4] $fall]
         if {$expected} {
             set swing [expr {$x - $x_n}]
+            set high_column 3
         } else {
             set swing [expr {$x_n - $x}]
+            set high_column 4
+        }
+
+        # Find the highest level of the output that should stay high
+        set highest -1e99
+        foreach time $times value [dict get $waves $high_column] {
+            if {$time >= $rise && $time <= $fall && $value > $highest} {
+                set highest $value
+            }
         }
 
         # Time the lower output, which is the wrong one after a wrong decision
@@ -143,7 +153,8 @@ proc evaluations {waves} {
         set restored [expr {$supply - 0.1 * ($supply - $low_end)}]
         set risen [lindex [crossings $times [dict get $waves $low_column] $restored rise $fall] 0]
         lappend results [dict create rise $rise fall $fall swing $swing \
-            evaluation [expr {$fallen - $rise}] risen $risen supply $supply]
+            evaluation [expr {$fallen - $rise}] risen $risen supply $supply \
+            lift [expr {$highest - $supply}]]
     }
     if {[llength $results] == 0} {
         fail "no whole evaluation after the first"
@@ -195,6 +206,9 @@ foreach name $argv {
             if {$tag eq "100mhz"} {
                 foreach result $results {
                     figure eval90_${setting}_ns [expr {[dict get $result evaluation] * 1e9}]
+                }
+                foreach result $results {
+                    figure high_lift_${setting}_mv [expr {[dict get $result lift] * 1e3}]
                 }
             }
         }

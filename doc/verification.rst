@@ -18,7 +18,7 @@ turns them into figures.
 =========================  ==============================================  ==========================================
 Bench                      What it runs                                    Figures
 =========================  ==============================================  ==========================================
-``dycml_xor2_1``           both settings at 100 MHz and 10 MHz, 2 fF       swing, 90% evaluation time
+``dycml_xor2_1``           both settings at 100 MHz and 10 MHz, 2 fF       swing, 90% evaluation time, high-side lift
 ``dycml_xor2_1_window``    both settings at the ends of the load and       swing
                            clock-edge window
 ``dycml_xor2_1_energy``    both settings at 100 MHz, the cell on its own   energy per cycle, its spread over the
@@ -36,6 +36,10 @@ Figures
 The swing is taken where the clock of the cell under test falls through
 half the supply. It is the output that should be high less the one that
 should be low, so it is negative after a wrong decision.
+
+The high-side lift is the highest level that the output which should stay
+high reaches during evaluation, above the supply. The clock's edge couples
+into it through the precharge devices. It is recorded at 100 MHz.
 
 The 90% evaluation time runs from the clock's rise through half the supply
 to the moment the lower output has fallen by 90% of its final fall. It is

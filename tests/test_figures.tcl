@@ -57,6 +57,13 @@ lassign [figures swing_0v8_100mhz] code output
 set swings [values $output swing_0v8]
 check "a wrong decision is a negative swing" {[llength $swings] == 4 && [near [lindex $swings 1] -0.40] && [near [lindex $swings 0] 0.40]} $swings
 
+# High side lifted above the supply
+set lifted {0.40 1e-9 -0.03 0.5e-9 1}
+waves::write $scratch/swing_0v8_100mhz.txt [list $good $good $lifted $good]
+lassign [figures swing_0v8_100mhz] code output
+set lifts [values $output high_lift_0v8_mv]
+check "a high side lifted by 30 mV is reported" {[llength $lifts] == 4 && [near [lindex $lifts 2] 30 0.5] && [near [lindex $lifts 0] 0 0.5]} $lifts
+
 # Drooping high side reduces the signed swing
 set weak {0.38 1e-9 0.15 0.5e-9 1}
 waves::write $scratch/swing_0v4_10mhz.txt [list $good $good $weak $good]

@@ -214,10 +214,11 @@ column_line $MP2 left [expr {$jog_row - $line_half}]
 draw::hwire m1 $jog_row [expr {$x_n_latch - $line_half}] [expr {$x_n_network + $line_half}] $line_width
 column_line $MN2 left [expr {$jog_row + $line_half}]
 
-# Draw the output pins, X rising from its row and X_N falling from its own
-# The two pins overlap by little, which keeps their coupling small.
-set x_pin_bottom [expr {$output_row - $reach}]
-set x_n_pin_bottom [expr {$upper_lane + $rules::metal2_half + $rules::metal2_space}]
+# Draw the output pins, each reaching up from its via
+# X's pin starts 0.19 um below its via, so that its top sees no more of the
+# CLK_I lane than X_N's does.
+set x_pin_bottom [expr {$output_row - $reach - 0.19}]
+set x_n_pin_bottom [expr {$output_n_row - $reach}]
 pin::differential X 13 $x_pin_bottom [expr {$x_pin_bottom + $pin_length}] output
 pin::differential X_N 14 $x_n_pin_bottom [expr {$x_n_pin_bottom + $pin_length}] output
 draw::via1 [pin::track 13] $output_row horizontal vertical
@@ -242,16 +243,15 @@ draw::hwire m2 $clock_i_row [expr {$clock_i_mirror - $rules::metal2_half}] \
 draw::vwire m2 $clock_i_mirror $clock_i_mirror_bottom [expr {$clock_i_row + $rules::metal2_half}]
 
 # Contact the network gates below the strip
-# A and A_N drop straight down on tracks 12 and 15, which leaves TAIL a
-# straight path down the centre line and keeps A out of the lower half;
-# their vias stand upright to clear B's contacts. B drops apart from A and
-# B_N, and B_N lands on the pin tracks beside the strip ends. Each
-# contact's Metal1 widens away from the centre line, so that it stays low
-# and clear of N2's lane, and ends 0.05 um past the contact, the end
+# A drops straight down on track 12, which leaves TAIL a straight path down
+# the centre line and keeps A out of the lower half. A_N's drop stands 0.08
+# um inside the mirror of A's, away from B's drop, where A_N sees no more of
+# the tail than A does. Their vias stand upright to clear B's contacts. B
+# drops apart from A and B_N, and B_N lands on the pin tracks beside the
+# strip ends. Each contact's Metal1 ends 0.05 um past the contact, the end
 # enclosure that M1.c1 asks for.
 set gate_x [dict create MN4 -1.60 MN1 -1.10 MN5 -0.50 MN6 0.50 MN3 1.10 MN2 1.60]
-set drop_x [dict create MN4 -1.68 MN1 -1.175 MN5 -0.72 MN6 0.72 MN3 1.175 MN2 1.68]
-set island_edge [dict create MN4 -1.905 MN1 -1.10 MN5 -0.50 MN6 0.50 MN3 1.10 MN2 1.905]
+set drop_x [dict create MN4 -1.68 MN1 -1.175 MN5 -0.72 MN6 0.64 MN3 1.175 MN2 1.68]
 set via_pad [dict create MN4 horizontal MN1 horizontal MN5 vertical MN6 vertical MN3 horizontal MN2 horizontal]
 set island_bottom [expr {$vss + $rules::supply_rail_width / 2.0 + $rules::metal1_space}]
 set island_top [expr {$gate_row + $rules::contact_size / 2.0 + 0.05}]
@@ -259,7 +259,6 @@ set upright_via_row [expr {$island_bottom + $reach}]
 foreach name $network_names {
     set x [at [dict get $gate_x $name]]
     set via_x [at [dict get $drop_x $name]]
-    set edge [at [dict get $island_edge $name]]
     set pad [dict get $via_pad $name]
 
     # Stand an upright via on the island's lower edge, which it then fills
@@ -273,8 +272,8 @@ foreach name $network_names {
         set top [expr {$via_y + $reach}]
     }
     device::gate_contact [set $name] $x $gate_row
-    set left [expr {min($x - $rules::contact_size / 2.0, $via_x - $via_half, $edge)}]
-    set right [expr {max($x + $rules::contact_size / 2.0, $via_x + $via_half, $edge)}]
+    set left [expr {min($x - $rules::contact_size / 2.0, $via_x - $via_half)}]
+    set right [expr {max($x + $rules::contact_size / 2.0, $via_x + $via_half)}]
     draw::area_rect m1 $left $island_bottom $right $top $rules::metal1_area up
     draw::via1 $via_x $via_y $pad vertical
     dict set drop_x $name $via_x
@@ -315,13 +314,19 @@ draw::via1 $tail_x $gate_row horizontal vertical
 draw::vwire m2 $tail_x $tail_row $gate_row
 draw::via1 $tail_x $tail_row horizontal vertical
 
+# Widen TAIL's column under N1's lane
+# N2's lane passes low over the tail's via; the plate gives N1 the same
+# view. It stops short of X_N's pin on the right.
+draw::rect m1 [at -0.28] 5.10 [at 0.12] [expr {$upper_lane + 0.06}]
+
 # Set the lanes of the inputs below the network
 # B and B_N share two Metal3 lanes and cross on the centre line, so that
 # each runs half its length on either lane and sees the same of the rails.
-# A_N crosses the tail on a Metal4 lane below them.
+# A_N crosses the tail on a Metal4 lane below them, over A's strip.
 set b_high_lane $gate_row
 set b_low_lane [expr {$gate_row - 0.42}]
-set a_n_lane 3.35
+set a_n_lane 3.25
+set a_strip_row 3.35
 set lane_left [expr {[dict get $drop_x MN4] - $reach}]
 set lane_right [expr {[dict get $drop_x MN2] + $reach}]
 set twist_right [at 0.46]
@@ -344,24 +349,25 @@ pin::differential A_N 11 $a_n_pin_bottom $a_n_pin_top input
 
 # Take A_N from its drop over the tail to its pin
 # Each via's Metal3 grows leftward to the 0.144 um2 that Metal3 needs as
-# Metal2 does, the right one away from B's pin.
+# Metal2 does, except the right one, which grows away from A's strip.
 set a_n_drop [dict get $drop_x MN6]
 set a_n_pin [pin::track 11]
 draw::vwire m2 $a_n_drop [expr {$a_n_lane - $reach}] $upright_via_row
-foreach x [list $a_n_drop $a_n_pin] {
+foreach x [list $a_n_drop $a_n_pin] grow {right left} {
     draw::via2 $x $a_n_lane vertical horizontal
     draw::via via3 m3 m4 $x $a_n_lane horizontal horizontal
     draw::area_rect m3 [expr {$x - $reach}] [expr {$a_n_lane - 0.13}] [expr {$x + $reach}] \
-        [expr {$a_n_lane + 0.13}] $rules::metal2_area left
+        [expr {$a_n_lane + 0.13}] $rules::metal2_area $grow
 }
 draw::hwire m4 $a_n_lane [expr {$a_n_pin - $reach}] [expr {$a_n_drop + $reach}]
 
 # Give A's drop a Metal3 strip between A_N's vias
-# It sees the CLK rail and the low lane as A_N's vias do.
+# It reaches down toward the CLK rail until A sees as much of CLK as A_N's
+# lane and vias do.
 set a_drop [dict get $drop_x MN5]
-draw::via2 $a_drop $a_n_lane vertical vertical
-draw::rect m3 [expr {$a_drop - $flank}] [expr {$a_n_lane - 0.13}] [expr {$a_drop - $flank + 0.90}] \
-    [expr {$a_n_lane + 0.13}]
+draw::via2 $a_drop $a_strip_row vertical vertical
+draw::rect m3 [expr {$a_drop - $flank}] [expr {$a_strip_row - 0.34}] [expr {$a_drop - $flank + 0.90}] \
+    [expr {$a_strip_row + 0.13}]
 
 # Drop B and B_N to their lanes
 # B takes the high lane on the left and the low lane on the right; B_N
@@ -382,7 +388,8 @@ draw::hwire m3 $b_low_lane [expr {$centre - $half}] $lane_right
 
 # Run B_N's halves on Metal3, joined over B's crossing on Metal4
 # The Metal4 join lies above A_N's lane, where B's would couple to A_N alone.
-draw::hwire m3 $b_low_lane $lane_left $twist_left
+set b_n_end [expr {$lane_left - 0.40}]
+draw::hwire m3 $b_low_lane $b_n_end $twist_left
 draw::hwire m3 $b_high_lane $twist_right $lane_right
 draw::via via3 m3 m4 $twist_left $b_low_lane horizontal horizontal
 draw::via via3 m3 m4 $twist_right $b_high_lane horizontal horizontal
@@ -390,12 +397,19 @@ draw::hwire m4 $b_low_lane [expr {$twist_left - $reach}] [expr {$centre + $half}
 draw::vwire m4 $centre [expr {$b_low_lane - $half}] [expr {$b_high_lane + $half}]
 draw::hwire m4 $b_high_lane [expr {$centre - $half}] [expr {$twist_right + $reach}]
 
-# Shield the left end of N2's lane from the CLK_N lane with VSS
-# Metal2 couples far along open sight lines, and N1 has no such view of CLK_N.
-set shield_right [expr {[dict get $drop_x MN4] - $flank - $rules::metal2_space}]
-set shield_left [expr {$shield_right - 0.40}]
-draw::via1 [expr {($shield_left + $shield_right) / 2.0}] $vss horizontal
-draw::rect m2 $shield_left [expr {$vss - 0.185}] $shield_right [expr {$vss + 0.185}]
+# Hang a stub off the end of B_N's low lane toward the CLK rail
+# B's low lane is the longer, and nothing screens its right end from CLK.
+draw::rect m3 $b_n_end 3.15 [expr {$b_n_end + 0.20}] [expr {$b_low_lane + $half}]
+
+# Widen B_N's low lane down over A's drop
+# A's drop has B's via beside it on Metal2; the skirt gives it B_N above.
+draw::rect m3 [at -1.08] [expr {$a_strip_row + $reach + 0.215}] $twist_left [expr {$b_low_lane + $half}]
+
+# Shield B_N's pin from the CLK_I riser with VSS
+# B_N's pin stands between B's and the riser, and would see CLK_I alone.
+set riser_shield_x [expr {$clock_i_outer - 0.42}]
+draw::via1 $riser_shield_x $vss vertical
+draw::vwire m2 $riser_shield_x 3.55 4.55
 puts "xor2: inputs drawn"
 
 # Place the resets and the switch in a row left of Q1
@@ -564,6 +578,15 @@ foreach x [list $reset_near_x $reset_far_x] {
     draw::via1 $x $clock_n_lane vertical horizontal
 }
 draw::hwire m2 $clock_n_lane [expr {$reset_far_x - $reach}] [expr {$clock_n_via + $rules::metal2_half}]
+
+# Screen the CLK_N lane from N2's lane with VDD
+# N2's lanes look down on the CLK_N lane through the gaps between the input
+# drops, while N1's see only the CLK_I lane; a VDD strip closes those gaps.
+set screen_row 2.00
+set screen_x [at 0.12]
+draw::vwire m1 $screen_x $vdd_low $screen_row $line_width
+draw::via1 $screen_x $screen_row horizontal horizontal
+draw::hwire m2 $screen_row $reset_near_x [expr {$clock_i_strip - $reach}]
 
 # Run CLK_I up the right side to the latch's clock lane
 # Above the CLK jumper the riser steps out toward the cell edge, away from

@@ -64,9 +64,9 @@ Ratings
 The cell is rated for an output load of 1.75 fF to 2.25 fF on each of X and
 X_N, and for CLK edges at the cell of 20 ps to 200 ps. At the 0.8 V setting
 the swing stays in its band over that whole window. At the 0.4 V setting the
-swing falls nearly as one over the output load, and it leaves the band at
-some ends of the window, mostly for the input pair A = B = 1. The points
-that miss are listed in ``signoff/pending``. A larger load needs a cell rated for it.
+swing falls nearly as one over the output load, and at ss it leaves the band
+at the heavy end of the window for the input pair A = B = 1. That point is
+listed in ``signoff/pending``. A larger load needs a cell rated for it.
 
 Cascading
 ---------

@@ -137,11 +137,11 @@ held for the plan are listed here.
      - The case holds. The rating of dycml_xor2_1 is stated as a window of
        1.75 fF to 2.25 fF, and the swing is benched at both ends. After
        extraction the 0.4 V setting misses the band at the heavy end of that
-       window at ss for one input pair. A gate that drives two inputs and wiring, as in the
-       demonstrator, needs a cell rated for that load, which the kit does not
-       have yet.
+       window at ss for one input pair. A gate that drives two inputs and
+       wiring, as in the demonstrator, needs a cell rated for that load,
+       which the kit does not have yet.
      - Rows ``xor2_window_swing_0v4`` and ``xor2_window_swing_0v8`` of the
-       bench ``dycml_xor2_1_window``. The misses of the first, the routed
+       bench ``dycml_xor2_1_window``. The miss of the first, the routed
        check of each X and X_N net against its window and the larger rating
        are *open*.
    * - S2

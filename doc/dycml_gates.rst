@@ -29,6 +29,19 @@ VDD. They stay inverted over the whole range of D, so their capacitance is
 nearly constant. A device with its gate on D would turn on only above its
 threshold, which made the swing follow the corner much more strongly.
 
+Layout
+------
+
+dycml_xor2_1 is 9.60 um wide. The six network devices share one strip of
+diffusion, so that X, X_N and the inner nodes N1 and N2 each have one
+shared drain, and the routing of each pair (X and X_N, N1 and N2, A and
+A_N, B and B_N) is matched in its coupling to the clock nets, which move by
+the full supply at each edge. The XOR keeps its output when both inputs are
+inverted, so no drawing can mirror all four pairs at once. The couplings
+that still differ leave the input pair A = B = 1 with the smallest swing at
+the 0.4 V setting. The bench ``dycml_xor2_1`` prints the swing of every
+input pair, so you can see the difference in each sign-off run.
+
 Ports
 -----
 

@@ -18,6 +18,15 @@ Run the project's tests:
 
 The last line that `signoff` prints decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which is the list of open items, so the kit is not released while that list holds a row.
 
+## Documents
+
+| Document | Contents |
+|---|---|
+| doc/dycml_gates.rst | the DyCML gate, its ports, settings, ratings and clocking |
+| doc/physical_rules.rst | grid, rails, pins, wells and ties of every cell |
+| doc/verification.rst | benches, figures, tests and planted faults |
+| doc/design_review.rst | each review finding with the test or run that covers it |
+
 ## Other targets
 
 | Target | What it does |

@@ -76,9 +76,10 @@ namespace eval output {
         report_feedback
         puts "output: wrote build/gds/$cell.gds"
 
-        # Write LEF
+        # Write LEF with each pin on its labelled shape alone
+        # The rest of a pin's net goes into OBS, so a router lands only on the pin.
         inside [file join build lef] {
-            lef write $cell
+            lef write $cell -pinonly
         }
         puts "output: wrote build/lef/$cell.lef"
     }

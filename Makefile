@@ -1,6 +1,7 @@
 # DyCML kit build
 
-CELLS := dycml_xor2_1 dycml_xor2_1_array
+LIBRARY := dycml_xor2_1
+CELLS := $(LIBRARY) dycml_xor2_1_array
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/dycml.toml
 
@@ -16,10 +17,10 @@ build/gds/%.gds build/lef/%.lef: cells/%/layout.tcl $(wildcard layout/*.tcl)
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
 	@sed -i '1i # $* abstract, written by Magic from cells/$*/layout.tcl; regenerate with make views' build/lef/$*.lef
 
-# Refresh the committed LEF, which signoff compares with a fresh build
+# Refresh the committed LEF of the library, which signoff compares with a fresh build
 views: all
 	@mkdir -p lef
-	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
+	cp $(foreach cell,$(LIBRARY),build/lef/$(cell).lef) lef/
 
 # Draw the array after its block, which its Magic session draws again
 build/gds/dycml_xor2_1_array.gds: build/gds/dycml_xor2_1.gds

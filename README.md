@@ -33,7 +33,7 @@ The last line that `signoff` prints decides. Only `SIGNOFF PASS` is signed off. 
 |---|---|
 | `make` | draws every cell and writes its GDS and LEF under build/ |
 | `make gds CELL=name` | redraws one cell, as the planted faults do |
-| `make views` | copies the built LEF into lef/ for committing |
+| `make views` | copies the built LEF of the library cells into lef/ for committing |
 | `make clean` | removes build/ |
 
 `bash .ci/run` does what CI does. It installs the packages, builds, runs the tests and the sign-off, and prints the open items with the time of each stage.

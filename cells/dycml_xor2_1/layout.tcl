@@ -192,27 +192,27 @@ column_line $MP4 left $vdd_high
 column_line $MP1 left $vdd_high -0.16
 column_line $MP2 right $vdd_high 0.16
 
-# Draw X: MP1 and MP3 drains, MP4 gate, MN1 and MN4 drains
-# MP4's gate crosses to a contact left of the centre line and MP3's to one
-# right of it, so that X and X_N run no Metal1 side by side.
-set contact_x [at -0.115]
-set x_latch [column_x $MP1 right]
-set x_network [column_x $MN4 right]
-device::gate_contact $MP4 $contact_x $output_row
-draw::hwire m1 $output_row [expr {$x_latch - $line_half}] [expr {$contact_x + $pad_half}] $line_width
-column_line $MP1 right [expr {$jog_row - $line_half}]
-draw::hwire m1 $jog_row [expr {$x_network - $line_half}] [expr {$x_latch + $line_half}] $line_width
-column_line $MN4 right [expr {$jog_row + $line_half}]
+# Draw one output: the latch drain, the opposite latch gate and the network drain
+# The gate's contact sits on the far side of the centre line from its own
+# drain, so that X and X_N run no Metal1 side by side.
+proc draw_output {gate_device contact_x row latch latch_side network network_side} {
+    set latch_x [column_x $latch $latch_side]
+    set network_x [column_x $network $network_side]
+    device::gate_contact $gate_device $contact_x $row
+    if {$contact_x > $latch_x} {
+        draw::hwire m1 $row [expr {$latch_x - $::line_half}] [expr {$contact_x + $::pad_half}] $::line_width
+    } else {
+        draw::hwire m1 $row [expr {$contact_x - $::pad_half}] [expr {$latch_x + $::line_half}] $::line_width
+    }
+    column_line $latch $latch_side [expr {$::jog_row - $::line_half}]
+    draw::hwire m1 $::jog_row [expr {min($network_x, $latch_x) - $::line_half}] \
+        [expr {max($network_x, $latch_x) + $::line_half}] $::line_width
+    column_line $network $network_side [expr {$::jog_row + $::line_half}]
+}
 
-# Draw X_N, the mirror image one row lower
-set contact_n_x [at 0.115]
-set x_n_latch [column_x $MP2 left]
-set x_n_network [column_x $MN2 left]
-device::gate_contact $MP3 $contact_n_x $output_n_row
-draw::hwire m1 $output_n_row [expr {$contact_n_x - $pad_half}] [expr {$x_n_latch + $line_half}] $line_width
-column_line $MP2 left [expr {$jog_row - $line_half}]
-draw::hwire m1 $jog_row [expr {$x_n_latch - $line_half}] [expr {$x_n_network + $line_half}] $line_width
-column_line $MN2 left [expr {$jog_row + $line_half}]
+# Draw X and X_N, the mirror image one row lower
+draw_output $MP4 [at -0.115] $output_row $MP1 right $MN4 right
+draw_output $MP3 [at 0.115] $output_n_row $MP2 left $MN2 left
 
 # Draw the output pins, each reaching up from its via
 # X's pin starts 0.19 um below its via, so that its top sees no more of the

@@ -12,7 +12,10 @@ KIT_LIBS := build/kit/kit_compare_tt.lib build/kit/kit_compare_ss.lib
 CHARACTERISE := tclsh char/characterise.tcl
 CHAR_SOURCES := $(wildcard char/*.tcl)
 
-.PHONY: all gds lib compare views lvs-klayout block check signoff clean
+BLOCK := build/block/6_final.odb
+BLOCK_SOURCES := $(wildcard flow/*.tcl flow/*.sh flow/dycml_block/*)
+
+.PHONY: all gds lib compare views lvs-klayout block load-window check signoff clean
 
 all: $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 
@@ -73,17 +76,26 @@ gds:
 	$(MAKE) -B build/gds/$(CELL).gds
 
 # Place and route dycml_block with OpenROAD-flow-scripts under build/block
-block: all lib
+block: $(BLOCK)
+
+$(BLOCK): $(foreach cell,$(LIBRARY),build/gds/$(cell).gds build/lef/$(cell).lef) $(LIBS) $(BLOCK_SOURCES)
 	bash flow/run_block.sh
 
+# Judge every DyCML net of the routed block against its load window
+# The input loads are held to those of signoff's last run.
+load-window: $(BLOCK)
+	tclsh flow/load_window.tcl -verilog build/block/6_final.v -spef build/block/6_final.spef \
+		-def build/block/6_final.def -pending signoff/pending -figures build/signoff/dycml/spec/values.csv
+
 # Run the kit's KLayout LVS deck on every cell as a second LVS
-lvs-klayout: all
-	tclsh lvs/klayout.tcl -report lvs/report.rst $(CELLS)
+lvs-klayout: all $(BLOCK)
+	tclsh lvs/klayout.tcl -report lvs/report.rst $(CELLS) \
+		-gds build/block/6_final.gds -cdl build/block/6_final.cdl -check routed dycml_block
 
 check: all lib
 	tclsh tests/run.tcl
 
-signoff: all lib
+signoff: all lib $(BLOCK)
 	signoff run $(CONFIG)
 
 clean:

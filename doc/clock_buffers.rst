@@ -51,10 +51,11 @@ Rating
 
 clkbuf_dyc_4 is rated for one DyCML clock rail of 16 dycml_xor2_1 blocks.
 Each block's CLK pin, with its own stretch of the Metal3 rail, takes
-2.71 fF at tt and 2.66 fF at ss, as the charge of one rising edge over the
-swing (recorded row ``clkbuf4_row_pin``). With 4.7 fF allowed for the wire
-from the buffer to the rail (about 65 um of Metal2), the rated load is
-0.048 pF.
+2.55 fF at tt and 2.50 fF at ss, as the charge of one rising edge over the
+swing (recorded row ``clkbuf4_row_pin``). The rated load of 0.048 pF was
+set when a pin took 2.71 fF, before the XOR's inputs were redrawn for pin
+access, with 4.7 fF allowed for the wire from the buffer to the rail
+(about 65 um of Metal2). It now leaves 7.3 fF for that wire.
 
 The bench ``clkbuf_dyc_4_row`` drives such a rail: 16 extracted blocks on
 a chain of Metal3 segments of 2.5 ohm each, which is the tech LEF's sheet

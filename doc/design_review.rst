@@ -97,18 +97,23 @@ Findings of the first review
      - The flow's power grid left every DyCML block unpowered.
      - high
      - The project's power-grid script adds a macro grid for the blocks.
-     - Not built yet. Step 3 of the plan. *Open.*
+     - ``flow/pdn_dycml.tcl`` builds the platform's grid and
+       ``flow/join_dycml_rails.tcl`` joins the blocks' Metal1 rails to its
+       followpins. ``flow/report_block.tcl`` runs ``check_power_grid`` on
+       VDD and VSS of the routed ``dycml_block`` in every CI run, and
+       ``tests/test_flow_join_dycml_rails.tcl`` shows that the check fails
+       without the joins.
    * - R11
      - No routed block existed until late in the plan.
      - medium
      - A small routed block comes with the first row cell.
      - The block ``dycml_block`` in ``flow/dycml_block/``, in which
        clkbuf_dyc_4 clocks a row of eight dycml_xor2_1 blocks, is placed
-       with the project's placement and power grid by ``make block``. Its
-       detailed routing stops because the XOR's A and A_N pins have no
-       access point and B and B_N are reached only with shorts, so the
-       XOR's input wiring is redrawn with the load window in step 4.
-       *Open.*
+       with the project's placement and power grid and routed by ``make
+       block`` in every CI run. Signoff's routed check passes its DRC and
+       LVS and finds both cells used as drawn, and the kit's KLayout LVS
+       matches it (``lvs/report.rst``). The XOR's input pins were redrawn
+       with feet that a router can reach.
    * - R12
      - The 256-pair demonstrator runs do not fit in CI.
      - high
@@ -216,8 +221,9 @@ measured figures through it.
      - The bench ``dycml_xor2_1_inputs`` measures the load of an A and a
        B input driven by a gate. ``flow/load_window.tcl`` counts the
        inputs of every X and X_N net of a routed block and judges each
-       against its driver's window, and its tests run in CI. It runs on
-       ``dycml_block`` once that block routes (see R11), and step 4 of
+       against its driver's window, and its tests run in CI. ``make
+       load-window`` runs it on every DyCML net of ``dycml_block`` in CI,
+       where all 16 nets miss and are listed with their values. Step 4 of
        the plan widens the window. *Open.*
    * - R15
      - A charge-limited transfer cannot reach a window of one input, as

@@ -42,6 +42,18 @@ that still differ leave the input pair A = B = 1 with the smallest swing at
 the 0.4 V setting. The bench ``dycml_xor2_1`` prints the swing of every
 input pair, so you can see the difference in each sign-off run.
 
+Each input pin runs down on its track to a foot just above the CLK rail,
+and no Metal3 or Metal4 of the cell lies over that foot, so a router can
+land a via there and leave on Metal3 or Metal4. B and B_N cross on Metal3
+and Metal4 above the feet, and A_N reaches its track by a Metal2 turn under
+the tail node and A's foot. ``make block`` routes a row of eight gates with
+no violation this way. The feet leave the pins of a pair with different
+wiring. In the netlist that ``signoff extract`` writes, A has 0.91 fF and
+A_N 1.51 fF, and B 2.69 fF and B_N 2.48 fF, against 1.29 fF, 1.68 fF,
+2.62 fF and 2.61 fF before the redraw. The two rails of a driver that feeds
+an A pair therefore see loads 0.60 fF apart before any routing, which is
+listed in ``signoff/pending``.
+
 Ports
 -----
 
@@ -77,8 +89,8 @@ Ratings
 The cell is rated for an output load of 1.75 fF to 2.25 fF on each of X and
 X_N, and for CLK edges at the cell of 20 ps to 200 ps. At the 0.8 V setting
 the swing stays in its band over that whole window. At the 0.4 V setting the
-swing falls nearly as one over the output load, and at ss it leaves the band
-at the heavy end of the window for the input pair A = B = 1. That point is
+swing falls nearly as one over the output load. It leaves the band at ss at
+the heavy end of the window and at tt at the light end, and both points are
 listed in ``signoff/pending``. A larger load needs a cell rated for it.
 
 A gate input loads its driver harder while both gates evaluate than its
@@ -90,13 +102,15 @@ the same swing as the input itself, driven by a gate at the 0.4 V setting
 =============  ===========  ===========================================
 Input          Load (fF)    Recorded row
 =============  ===========  ===========================================
-A or A_N       2.38         ``xor2_input_load_a``
-B or B_N       4.61         ``xor2_input_load_b``
+A or A_N       2.13         ``xor2_input_load_a``
+B or B_N       4.67         ``xor2_input_load_b``
 =============  ===========  ===========================================
 
 Stated in inputs and wire, the window of dycml_xor2_1 is no input at all
 and 18.8 um to 24.2 um of Metal2, at 0.093 fF per um from the tech LEF.
-The cell cannot drive an input of its own kind yet.
+One A input fits in it only with less than 1.3 um of wire, and one B input
+does not fit, so the cell cannot yet drive an input of its own kind over a
+routed net.
 
 Cascading
 ---------

@@ -7,6 +7,12 @@ edits, so every figure here is that of the schematic with the extracted
 parasitics added, not of a redrawn cell. The study picks one change to draw
 and shows how far it falls short of the window that the kit asks for.
 
+All three rounds ran on the first drawing of the XOR, with C1a at 0.44 um
+and input loads of 2.38 fF for A and 4.61 fF for B at ss. The cell has since
+been redrawn for pin access, with C1a at 0.39 um and input loads of 2.13 fF
+and 4.67 fF (doc/dycml_gates.rst), and the study has not been run again on
+that drawing.
+
 Running the study
 -----------------
 

@@ -25,12 +25,18 @@ sg13g2_inv_1        that no gate drives, from the ports d0 to d8
 sg13g2_buf_1        take x7's X and X_N to the ports y and y_n
 ==================  =========================================================
 
-You build it with ``make block`` after ``make all lib``. The target runs
-this machine's OpenROAD-flow-scripts on the ihp-sg13g2 platform, with the
-project's LEF, GDS and Liberty brought in through the configuration in
+You build it with ``make block``, which first makes the cells' views and
+Liberty files if they are stale. The target runs this machine's
+OpenROAD-flow-scripts on the ihp-sg13g2 platform, with the project's LEF,
+GDS and Liberty brought in through the configuration in
 ``flow/dycml_block/config.mk``, and writes everything under
 ``build/block/``. The die is 131.52 um by 102.06 um, which keeps the
-platform's margin of 17.5 um for the power ring.
+platform's margin of 17.5 um for the power ring. The target prints the wall
+and CPU time of each step of the flow; the whole flow takes about 95 s.
+
+Beside the flow's results, ``build/block/`` then holds ``6_final.cdl``, the
+block's netlist for the kit's KLayout LVS, which ``flow/write_block_cdl.tcl``
+writes with OpenROAD's write_cdl.
 
 Placement
 ---------
@@ -57,17 +63,19 @@ width along the blocks' three rails, from the followpin end on the left to
 the one on the right. ``check_power_grid`` passes on VDD and VSS with the
 bridges and fails without them.
 
-Status
-------
+Routing and sign-off
+--------------------
 
-Detailed routing does not complete today. The XOR's A and A_N pins have no
-access point, because its own Metal3 lanes cover them and its Metal2 bars
-close their tracks, and B and B_N are reached only with shorts. A trial
-with the four inputs of every gate left open routed, passed signoff's DRC
-and LVS and used every row cell as drawn, so the flow, the placement and
-the grid are sound. The XOR's input wiring is redrawn with its load
-window, and until then signoff's routed check is listed in
-``signoff/pending``.
+Detailed routing ends with no violation. Each input pin of the XOR reaches
+down to a foot that no Metal3 or Metal4 of the cell covers, so the router
+lands a via there (doc/dycml_gates.rst, Layout). Before that redraw the
+router found no access point on A, and reached B and B_N only with shorts.
+
+signoff/dycml.toml names the block's database and GDS under ``[routed]``,
+so ``signoff run`` checks it with the kit's KLayout DRC and with LVS, and
+checks that it uses clkbuf_dyc_4 and dycml_xor2_1 as they are now drawn.
+The block's timing, antennas and density are not checked there. CI routes
+the block from source in every run.
 
 Load-window check
 -----------------
@@ -82,12 +90,12 @@ of input are kept in ``flow/load_windows.tcl``.
 =================  ==========  ==============================================
 Kind of input      Load (fF)   Source
 =================  ==========  ==============================================
-XOR A or A_N       2.38        row ``xor2_input_load_a`` at ss
-XOR B or B_N       4.61        row ``xor2_input_load_b`` at ss
+XOR A or A_N       2.13        row ``xor2_input_load_a`` at ss
+XOR B or B_N       4.67        row ``xor2_input_load_b`` at ss
 kit cell input     Liberty     the pin's capacitance in the kit's ss Liberty
 =================  ==========  ==============================================
 
-You run it as::
+You run it with ``make load-window`` after ``make signoff``, which runs::
 
     tclsh flow/load_window.tcl -verilog build/block/6_final.v \
         -spef build/block/6_final.spef -def build/block/6_final.def \
@@ -102,13 +110,20 @@ when a kept input load differs by more than 1% from the last sign-off run.
 It also compares the wiring of the longest net with its routed length
 times the tech LEF's capacitance per um.
 
-The XOR's window of 1.75 fF to 2.25 fF is lighter than one input of either
-kind, so every gate-driven net of the block will miss until the window is
-widened.
+The XOR's window of 1.75 fF to 2.25 fF holds one A input only with less
+than 1.3 um of wire, and no B input, so every gate-driven net of the block
+misses until the window is widened. In the CI run all 16 nets miss, with
+loads of 3.29 fF to 6.75 fF, and each is listed with its value. Seven of the
+eight pairs lie within 0.4 fF. The eighth, x7's, differs by 0.54 fF,
+because its two nets run 10.1 um and 5.8 um to the kit buffers that take
+the block's outputs, and it is listed too. The hand check compares the
+longest net, x3_out_n with 18.0 um of Metal3 and Metal4, and finds the
+SPEF's capacitance to ground 1.09 times the tech LEF's figure.
 
 Second LVS
 ----------
 
 ``make lvs-klayout`` runs the kit's own KLayout LVS deck on every cell and
-writes ``lvs/report.rst``, with KLayout's verdict beside signoff's. It runs
-on the routed block too, once the block exists.
+on the routed block, and writes ``lvs/report.rst``, with KLayout's verdict
+beside signoff's. For the block, the schematic is ``6_final.cdl`` and
+signoff's verdict is the LVS of its routed check.

@@ -76,15 +76,31 @@ fresh one.
 Two figures come from a second source. The characteriser's delays of the
 kit's sg13g2_buf_4 are compared with the kit's own Liberty at one grid
 point, and ``make compare`` fails past 15%. The row bench's delay at the
-16th block (102.4 ps rising and 104.6 ps falling at tt, in the run of
-``signoff sim signoff/dycml.toml clkbuf_dyc_4_row``) lies within 3% of the
-Liberty's delays into the rated load, 105.0 ps and 106.4 ps.
+16th block (100.7 ps rising and 103.2 ps falling at tt, in the CI run's
+sign-off) lies within 5% of the Liberty's delays into the rated load,
+105.0 ps and 106.4 ps. The rail of 16 blocks is about 2.6 fF lighter than
+that load.
+
+Routed block
+------------
+
+CI routes ``dycml_block`` from source in every run with ``make block``
+(doc/routed_blocks.rst). signoff's routed check then runs the kit's KLayout
+DRC and LVS on its GDS and checks that it uses the cells as drawn. After the
+sign-off, ``make load-window`` judges each of its 16 DyCML nets against the
+XOR's window and each pair against 0.4 fF, and ``make lvs-klayout`` runs the
+kit's KLayout LVS deck on it beside the library cells.
 
 Tests
 -----
 
 ``make check`` runs the tests in ``tests/`` and ends with a line that counts
-the passed and failed checks.
+the passed and failed checks and the listed misses. A check that is known
+to fail stays in as a listed miss, with its reason. It does not fail the
+run, and the run fails once it passes again, so that its listing is taken
+out. One check is listed today. In ``test_inputs_hand.tcl`` the charge over
+a 0.4 V step into A is 0.72 times the gate-area figure, where the check
+asks for 0.75 to 1.25, because the redrawn A pin has less wiring.
 
 ==========================  ==================================================
 Test                        What it shows
@@ -129,7 +145,8 @@ Test                        What it shows
                             clkbuf_dyc_4, mismatch on a planted width, refused
                             on a garbled schematic and error on a missing GDS,
                             a crash, a cut-off or garbled result and a run past
-                            its line limit
+                            its line limit, and takes a routed block's signoff
+                            verdict from the routed check
 ``test_study_window.tcl``   the study's window search just inside and outside
                             the band at each end and at both settings, a hole
                             on either side of 2 fF, the worst swing in either

@@ -1,11 +1,12 @@
 # DyCML load windows
 
 # Load of each kind of input at ss, from the input-load bench
-input_load "xor A" 2.38 {bench dycml_xor2_1_inputs row xor2_input_load_a figure a_load_ff corner ss}
-input_load "xor B" 4.61 {bench dycml_xor2_1_inputs row xor2_input_load_b figure b_load_ff corner ss}
+input_load "xor A" 2.13 {bench dycml_xor2_1_inputs row xor2_input_load_a figure a_load_ff corner ss}
+input_load "xor B" 4.67 {bench dycml_xor2_1_inputs row xor2_input_load_b figure b_load_ff corner ss}
 
-# The rated 1.75 fF to 2.25 fF is lighter than one input of either kind, so
-# the window holds Metal2 wire alone.
+# State the rated 1.75 fF to 2.25 fF as Metal2 wire alone
+# One A input fits in it only with less than 1.3 um of wire, and one B
+# input does not fit at all.
 dycml_cell dycml_xor2_1 {
     outputs {X X_N}
     inputs {A "xor A" A_N "xor A" B "xor B" B_N "xor B"}

@@ -71,4 +71,10 @@ done
 BLOCK_ODB=$run/6_final.odb BLOCK_SPEF=$run/6_final.spef \
   openroad -no_init -exit "$project/flow/report_block.tcl" 2>&1 | tee "$run/report_block.log"
 grep -q "^report_block: done" "$run/report_block.log"
+
+# Write the block's netlist for the kit's KLayout LVS
+BLOCK_ODB=$run/6_final.odb BLOCK_CDL=$run/6_final.cdl PROJECT_DIR=$project \
+  openroad -no_init -exit "$project/flow/write_block_cdl.tcl" > "$run/write_block_cdl.log" 2>&1 \
+  || { cat "$run/write_block_cdl.log" >&2; exit 1; }
+test -s "$run/6_final.cdl"
 echo "run_block: wrote $run/6_final.odb and $run/6_final.gds"

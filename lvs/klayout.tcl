@@ -33,7 +33,7 @@ namespace eval lvs {
 proc lvs::usage {} {
     return "usage: tclsh lvs/klayout.tcl ?-jobs N? ?-lines N? ?-mode deep|flat? ?-kit NAME?\
 ?-out DIR? ?-report FILE? ?-signoff REPORT.json? ?-library CDL?... ?-deck RUN_LVS.py?\
-?-python PYTHON? {?-gds FILE? ?-cdl FILE? ?-top NAME? NAME}..."
+?-python PYTHON? {?-gds FILE? ?-cdl FILE? ?-top NAME? ?-check lvs|routed? NAME}..."
 }
 
 # Show a path without the machine's folders
@@ -70,7 +70,7 @@ proc lvs::parse {arguments} {
             if {![regexp {^[A-Za-z0-9_.]+$} $name]} {
                 error "cell name '$name' has characters other than letters, digits, _ and ."
             }
-            set cell [dict create name $name top $name \
+            set cell [dict create name $name top $name check lvs \
                 gds [file join $root build gds $name.gds] \
                 cdl [file join $root cells $name $name.cdl]]
             lappend cells [dict merge $cell $pending]
@@ -108,6 +108,12 @@ proc lvs::parse {arguments} {
             }
             -top {
                 dict set pending top $value
+            }
+            -check {
+                if {$value ni {lvs routed}} {
+                    error "option -check takes lvs or routed, not '$value'"
+                }
+                dict set pending check $value
             }
             default {
                 error "unknown option $word"
@@ -572,6 +578,8 @@ proc lvs::evaluate {name status} {
 }
 
 # Give signoff's lvs verdict of each cell, or why there is none
+# A library cell's verdict is the lvs check's item of its name. A routed
+# block's is the routed check's lvs item.
 proc lvs::signoff_verdicts {cells} {
     variable settings
     variable root
@@ -591,12 +599,6 @@ proc lvs::signoff_verdicts {cells} {
         }
         return [list $verdicts 0]
     }
-    if {![dict exists $report checks lvs items]} {
-        foreach cell $cells {
-            dict set verdicts [dict get $cell name] "no lvs check in the report"
-        }
-        return [list $verdicts $readable]
-    }
 
     set inputs {}
     if {[dict exists $report inputs]} {
@@ -604,9 +606,19 @@ proc lvs::signoff_verdicts {cells} {
     }
     foreach cell $cells {
         set name [dict get $cell name]
+        set check lvs
+        set wanted $name
+        if {[dict exists $cell check] && [dict get $cell check] eq "routed"} {
+            set check routed
+            set wanted lvs
+        }
+        if {![dict exists $report checks $check items]} {
+            dict set verdicts $name "no $check check in the report"
+            continue
+        }
         set verdict "not in the report"
-        foreach item [dict get $report checks lvs items] {
-            if {[dict exists $item name] && [dict get $item name] eq $name} {
+        foreach item [dict get $report checks $check items] {
+            if {[dict exists $item name] && [dict get $item name] eq $wanted} {
                 set verdict "[dict get $item status] ([dict get $item text])"
             }
         }
@@ -686,13 +698,15 @@ proc lvs::write_report {path command cells signoff} {
     append text "circuit in its database matches too. KLayout refuses a cell when it stops on\n"
     append text "the inputs with an error of its own. A missing input, a crash, a run that\n"
     append text "prints more than [dict get $settings lines] lines and a result that cannot be read are errors.\n"
-    append text "The signoff column gives the lvs check of signoff's last report, and says so\n"
-    append text "when that report was made from an older GDS or schematic.\n\n"
+    append text "The signoff column gives the lvs check of signoff's last report, or for a\n"
+    append text "routed block the LVS of its routed check, and says so when that report was\n"
+    append text "made from an older GDS or schematic.\n\n"
     append text "Schematics\n----------\n\n"
     append text "When a schematic uses a subcircuit that it does not define, as the array uses\n"
     append text "the XOR block, the run's schematic takes that subcircuit from the cells'\n"
     append text "schematics or from the kit's standard cells. The schematics in cells/ stay as\n"
-    append text "they are.\n"
+    append text "they are. A routed block's schematic is the netlist that OpenROAD writes from\n"
+    append text "the routed database with write_cdl, which leaves out the fill cells.\n"
     if {[llength $said_sections] > 0} {
         append text "\nWhat KLayout said\n-----------------\n\n"
         append text "[join $said_sections "\n\n"]\n"

@@ -488,6 +488,8 @@ namespace eval study {
     }
 
     # Loads of a gate-driven input of each kind at ss, and Metal2 wire
+    # These are the first drawing's loads, which the study's three rounds
+    # were run with.
     variable input_loads [dict create A 2.38 B 4.61]
     variable wire_per_um 0.093
 

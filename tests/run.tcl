@@ -6,7 +6,9 @@ cd $root
 
 set passed 0
 set failed 0
+set missed 0
 set failures {}
+set misses {}
 
 # Record one check of a test file
 proc check {name condition {detail ""}} {
@@ -18,6 +20,22 @@ proc check {name condition {detail ""}} {
         incr failed
         lappend failures "$current: $name $detail"
         puts "  FAIL  $name $detail"
+    }
+}
+
+# Record a check that is known to fail and listed with its reason
+# A listed miss does not fail the run. When it passes again the run fails,
+# so that its listing is taken out.
+proc listed_miss {name condition reason {detail ""}} {
+    global passed failed missed failures misses current
+    if {[uplevel 1 [list expr $condition]]} {
+        incr failed
+        lappend failures "$current: $name passes now, so take out its listing"
+        puts "  FAIL  $name passes now, so take out its listing"
+    } else {
+        incr missed
+        lappend misses "$current: $name ($reason) $detail"
+        puts "  MISS  $name, listed: $reason $detail"
     }
 }
 
@@ -34,8 +52,11 @@ foreach path [lsort [glob -directory $here test_*.tcl]] {
 
 # Summarize
 puts ""
+foreach miss $misses {
+    puts "listed miss: $miss"
+}
 foreach failure $failures {
     puts "failed: $failure"
 }
-puts "$passed passed, $failed failed"
+puts "$passed passed, $failed failed, $missed listed misses"
 exit [expr {$failed > 0}]

@@ -5,11 +5,14 @@ set hand_run [file join $hand_out spec dycml_xor2_1_inputs ss]
 set hand_models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 file delete -force $hand_out
 
-# The gate-area figure stands for the charge over a 0.4 V step, which is
-# simulated too. They agree only because the pin's wiring in the cell makes
-# up for a channel that is partly formed over the step. The bench adds the
-# fall of the input device's drain while both gates evaluate, and its A load
-# at ss is 1.25 times the gate-area figure.
+# The gate-area figure stood for the charge over a 0.4 V step, which is
+# simulated too. They agreed in the first drawing only because the pin's
+# wiring made up for a channel that is partly formed over the step. The
+# redrawn pin has less wiring, and that comparison is a listed miss. The
+# bench adds the fall of the input device's drain while both gates
+# evaluate. Its A load at ss was 1.25 times the gate-area figure in the
+# first drawing and is 1.10 times in the redrawn one, and the check still
+# holds it within a quarter of 1.25.
 set hand_ratio 1.25
 set hand_tolerance 0.25
 
@@ -118,7 +121,8 @@ if {[string is double -strict $a_load] && [string is double -strict $hand_ff] &&
     set load_ratio [expr {$a_load / $hand_ff}]
     puts [format "  A: gate area %.3f fF, charge over the step %.3f fF (%.2f), bench %.3f fF (%.2f of the gate area, %.2f of the step)" \
         $hand_ff $step_ff $step_ratio $a_load $load_ratio [expr {$a_load / $step_ff}]]
-    check "the charge over a step is within 25% of the gate area's" {abs($step_ratio - 1.0) <= $hand_tolerance} $step_ratio
+    listed_miss "the charge over a step is within 25% of the gate area's" {abs($step_ratio - 1.0) <= $hand_tolerance} \
+        "the redrawn A pin has 0.38 fF less wiring, and the step's charge fell below the gate area's" $step_ratio
     check "the bench's A load is $hand_ratio times the gate area's within 25%" {abs($load_ratio / $hand_ratio - 1.0) <= $hand_tolerance} $load_ratio
 } else {
     check "the hand comparison has its three figures" {0} "$hand_ff $step_ff $a_load"

@@ -31,6 +31,8 @@ proc window_write {name changes} {
 }
 
 # Run the check on the block case with changes to its files
+# The case keeps its own window data, so that the kit's data file can follow
+# the cells.
 proc window_run {args} {
     global window_script
     set options [dict create spef {} def {} pending {} verilog {} extra {}]
@@ -42,6 +44,7 @@ proc window_run {args} {
         -spef [window_write load_window_block.spef [dict get $options spef]] \
         -def [window_write load_window_block.def [dict get $options def]] \
         -pending [window_write load_window_pending [dict get $options pending]] \
+        -windows [file join tests cases load_window_windows.tcl] \
         {*}[dict get $options extra]]
     set code [catch {exec {*}$command 2>@1} output]
     return [list $code $output]
@@ -178,7 +181,7 @@ check "a check without its SPEF and DEF fails" {$code != 0 && [string match "*gi
 
 # Make the window data disagree with itself
 set windows [file join $window_scratch load_windows.tcl]
-set handle [open [file join flow load_windows.tcl] r]
+set handle [open [file join tests cases load_window_windows.tcl] r]
 set text [read $handle]
 close $handle
 set handle [open $windows w]
@@ -193,7 +196,7 @@ lassign [window_run extra [list -windows $windows]] code output
 check "an input load from another corner than ss fails" {$code != 0 && [string match "*not ss*" $output]} $output
 
 # Compare the kept input loads with a run's figures
-# The data file keeps 2.38 fF for A and 4.61 fF for B at ss.
+# The case's data file keeps 2.38 fF for A and 4.61 fF for B at ss.
 proc window_figures {a_load b_load {extra ""}} {
     global window_scratch
     set path [file join $window_scratch values.csv]

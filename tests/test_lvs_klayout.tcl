@@ -148,6 +148,8 @@ lassign [runner -cdl $clkbuf_cdl] code output
 check "an option after the last cell stops the runner" {$code == 2} $output
 lassign [runner clkbuf_dyc_4 clkbuf_dyc_4] code output
 check "a cell named twice stops the runner" {$code == 2} $output
+lassign [runner -check drc clkbuf_dyc_4] code output
+check "a check other than lvs or routed stops the runner" {$code == 2 && [string match "*lvs or routed*" $output]} $output
 
 # Take the subcircuits that a schematic lacks from the library, through every level
 set prepared [file join $scratch prepared.cdl]
@@ -185,6 +187,30 @@ lassign [lvs::signoff_verdicts $cells] verdicts readable
 check "signoff's verdict of a cell is its lvs item" {[dict get $verdicts clkbuf_dyc_4] eq "pass (4 devices and 4 ports match)"} $verdicts
 check "a verdict on another schematic is marked" {[dict get $verdicts wide] eq "fail (MN2 differs), on an older schematic"} $verdicts
 check "a cell outside signoff's report is said to be" {[dict get $verdicts nokit_cell] eq "not in the report" && $readable} $verdicts
+
+# Take a routed block's verdict from the routed check
+lappend cells [dict create name block check routed gds [file normalize $clkbuf_gds] cdl [file normalize $clkbuf_cdl]]
+set handle [open $signoff_report w]
+puts $handle "{\"checks\": {\"lvs\": {\"items\": \[
+  {\"name\": \"clkbuf_dyc_4\", \"status\": \"pass\", \"text\": \"4 devices and 4 ports match\"},
+  {\"name\": \"lvs\", \"status\": \"fail\", \"text\": \"a cell named lvs\"}\]},
+  \"routed\": {\"items\": \[
+  {\"name\": \"drc/KLayout\", \"status\": \"pass\", \"text\": \"no violation\"},
+  {\"name\": \"lvs\", \"status\": \"pass\", \"text\": \"230 devices match\"}\]}}}"
+close $handle
+lassign [lvs::signoff_verdicts $cells] verdicts readable
+check "a routed block's verdict is the routed check's lvs item" {[dict get $verdicts block] eq "pass (230 devices match)"} $verdicts
+check "a cell's verdict still comes from the lvs check" {[dict get $verdicts clkbuf_dyc_4] eq "pass (4 devices and 4 ports match)"} $verdicts
+
+# Say when signoff's report has no routed check
+set handle [open $signoff_report w]
+puts $handle "{\"checks\": {\"lvs\": {\"items\": \[
+  {\"name\": \"clkbuf_dyc_4\", \"status\": \"pass\", \"text\": \"4 devices and 4 ports match\"}\]}}}"
+close $handle
+lassign [lvs::signoff_verdicts $cells] verdicts readable
+check "a report without a routed check says so for the block" {[dict get $verdicts block] eq "no routed check in the report"} $verdicts
+check "the cells keep their verdicts beside it" {[dict get $verdicts clkbuf_dyc_4] eq "pass (4 devices and 4 ports match)"} $verdicts
+set cells [lrange $cells 0 end-1]
 
 # Fail a garbled signoff report
 set handle [open $signoff_report w]

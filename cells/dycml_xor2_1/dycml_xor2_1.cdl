@@ -36,6 +36,6 @@ MN9 E CLK_N VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MN10 D SEL E VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 
 * switched capacitors, channel on D or E and gate on VDD
-MC1A D VDD D VSS sg13_lv_nmos m=1 w=0.44u l=0.13u ng=1
+MC1A D VDD D VSS sg13_lv_nmos m=1 w=0.39u l=0.13u ng=1
 MC1B E VDD E VSS sg13_lv_nmos m=1 w=1.00u l=1.00u ng=1
 .ENDS

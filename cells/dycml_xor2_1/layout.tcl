@@ -22,7 +22,7 @@ set sizes {
     MN9  0.30 0.13 1
     MN10 0.50 0.13 1
     MN11 0.30 0.13 1
-    MC1A 0.44 0.13 1
+    MC1A 0.39 0.13 1
     MC1B 1.00 1.00 2
 }
 
@@ -118,7 +118,6 @@ proc join_gates {upper lower} {
 # The network sits under the select rail with its gate contacts toward VSS;
 # the latch sits above it with its own gates contacted toward the network.
 set gate_row 4.31
-set a_pin_bottom 3.25
 set lower_lane 4.86
 set network_row 4.97
 set upper_lane 5.27
@@ -143,6 +142,15 @@ set lower_nmos_row 2.59
 set q1_row 2.91
 set c1a_row 2.95
 set strip_top 3.30
+
+# Set the rows of the inputs' feet
+# A_N's drop turns under the tail on Metal2 just above the CLK rail. A's
+# pin stops 0.21 um above that turn, and B's and B_N's 0.21 um above the
+# CLK_I lane. No Metal3 or Metal4 of the block lies over a pin's foot, so
+# a router lands its via there.
+set a_n_turn_row 2.835
+set a_pin_foot 3.155
+set b_pin_foot 2.87
 
 # Set the columns of the clocks, the resets, the switch, C1a and C1b
 # C1a grows leftward from c1a_right and C1b from c1b_right, so every size in
@@ -244,14 +252,14 @@ draw::vwire m2 $clock_i_mirror $clock_i_mirror_bottom [expr {$clock_i_row + $rul
 
 # Contact the network gates below the strip
 # A drops straight down on track 12, which leaves TAIL a straight path down
-# the centre line and keeps A out of the lower half. A_N's drop stands 0.08
-# um inside the mirror of A's, away from B's drop, where A_N sees no more of
-# the tail than A does. Their vias stand upright to clear B's contacts. B
+# the centre line and keeps A out of the lower half. A_N's drop stands 0.18
+# um inside the mirror of A's, where its turn under the tail keeps 0.21 um
+# from the CLK_I lane. Their vias stand upright to clear B's contacts. B
 # drops apart from A and B_N, and B_N lands on the pin tracks beside the
 # strip ends. Each contact's Metal1 ends 0.05 um past the contact, the end
 # enclosure that M1.c1 asks for.
 set gate_x [dict create MN4 -1.60 MN1 -1.10 MN5 -0.50 MN6 0.50 MN3 1.10 MN2 1.60]
-set drop_x [dict create MN4 -1.68 MN1 -1.175 MN5 -0.72 MN6 0.64 MN3 1.175 MN2 1.68]
+set drop_x [dict create MN4 -1.68 MN1 -1.175 MN5 -0.72 MN6 0.54 MN3 1.175 MN2 1.68]
 set via_pad [dict create MN4 horizontal MN1 horizontal MN5 vertical MN6 vertical MN3 horizontal MN2 horizontal]
 set island_bottom [expr {$vss + $rules::supply_rail_width / 2.0 + $rules::metal1_space}]
 set island_top [expr {$gate_row + $rules::contact_size / 2.0 + 0.05}]
@@ -274,7 +282,13 @@ foreach name $network_names {
     device::gate_contact [set $name] $x $gate_row
     set left [expr {min($x - $rules::contact_size / 2.0, $via_x - $via_half)}]
     set right [expr {max($x + $rules::contact_size / 2.0, $via_x + $via_half)}]
-    draw::area_rect m1 $left $island_bottom $right $top $rules::metal1_area up
+
+    # Widen an upright via's island toward the via, clear of the network
+    set grow up
+    if {$pad eq "vertical"} {
+        set grow [expr {$via_x > $x ? "right" : "left"}]
+    }
+    draw::area_rect m1 $left $island_bottom $right $top $rules::metal1_area $grow
     draw::via1 $via_x $via_y $pad vertical
     dict set drop_x $name $via_x
 }
@@ -307,12 +321,13 @@ draw::hwire m2 $upper_lane [expr {$n2_end - 0.34}] $n2_end
 puts "xor2: network drawn"
 
 # Take TAIL down the centre line to Q1's upper row
+# The lower via's Metal2 lies flat, 0.21 um above A_N's turn.
 set tail_x [at 0.0]
-set tail_row [device::centre_y [dict get $MQ1 top]]
+set tail_row [expr {max([device::centre_y [dict get $MQ1 top]], $a_n_turn_row + 2 * $half + $rules::metal2_space)}]
 column_line $MN5 right $gate_row
 draw::via1 $tail_x $gate_row horizontal vertical
 draw::vwire m2 $tail_x $tail_row $gate_row
-draw::via1 $tail_x $tail_row horizontal vertical
+draw::via1 $tail_x $tail_row horizontal horizontal
 
 # Widen TAIL's column under N1's lane
 # N2's lane passes low over the tail's via; the plate gives N1 the same
@@ -322,11 +337,10 @@ draw::rect m1 [at -0.28] 5.10 [at 0.12] [expr {$upper_lane + 0.06}]
 # Set the lanes of the inputs below the network
 # B and B_N share two Metal3 lanes and cross on the centre line, so that
 # each runs half its length on either lane and sees the same of the rails.
-# A_N crosses the tail on a Metal4 lane below them, over A's strip.
+# Each lane ends at its last drop, which leaves the Metal3 over B_N's pin
+# free up to B_N's own lane.
 set b_high_lane $gate_row
 set b_low_lane [expr {$gate_row - 0.42}]
-set a_n_lane 3.25
-set a_strip_row 3.35
 set lane_left [expr {[dict get $drop_x MN4] - $reach}]
 set lane_right [expr {[dict get $drop_x MN2] + $reach}]
 set twist_right [at 0.46]
@@ -343,31 +357,15 @@ draw::rect m2 [expr {$b_via_x - 0.16}] $b_via_bottom [expr {$b_via_x + 0.145}] [
 # that no part of A passes over D.
 set a_pin_top [expr {$upright_via_row + $reach}]
 set a_n_pin_top [expr {$b_via_bottom - $rules::metal2_space}]
-set a_n_pin_bottom [expr {$a_n_pin_top - $pin_length}]
-pin::differential A 12 $a_pin_bottom $a_pin_top input
+set a_n_pin_bottom [expr {$a_n_turn_row - $half}]
+pin::differential A 12 $a_pin_foot $a_pin_top input
 pin::differential A_N 11 $a_n_pin_bottom $a_n_pin_top input
 
-# Take A_N from its drop over the tail to its pin
-# Each via's Metal3 grows leftward to the 0.144 um2 that Metal3 needs as
-# Metal2 does, except the right one, which grows away from A's strip.
+# Take A_N from its drop under the tail and A's foot to its pin
 set a_n_drop [dict get $drop_x MN6]
 set a_n_pin [pin::track 11]
-draw::vwire m2 $a_n_drop [expr {$a_n_lane - $reach}] $upright_via_row
-foreach x [list $a_n_drop $a_n_pin] grow {right left} {
-    draw::via2 $x $a_n_lane vertical horizontal
-    draw::via via3 m3 m4 $x $a_n_lane horizontal horizontal
-    draw::area_rect m3 [expr {$x - $reach}] [expr {$a_n_lane - 0.13}] [expr {$x + $reach}] \
-        [expr {$a_n_lane + 0.13}] $rules::metal2_area $grow
-}
-draw::hwire m4 $a_n_lane [expr {$a_n_pin - $reach}] [expr {$a_n_drop + $reach}]
-
-# Give A's drop a Metal3 strip between A_N's vias
-# It reaches down toward the CLK rail until A sees as much of CLK as A_N's
-# lane and vias do.
-set a_drop [dict get $drop_x MN5]
-draw::via2 $a_drop $a_strip_row vertical vertical
-draw::rect m3 [expr {$a_drop - $flank}] [expr {$a_strip_row - 0.34}] [expr {$a_drop - $flank + 0.90}] \
-    [expr {$a_strip_row + 0.13}]
+draw::vwire m2 $a_n_drop $a_n_pin_bottom $upright_via_row
+draw::hwire m2 $a_n_turn_row [expr {$a_n_pin - $half}] [expr {$a_n_drop + $half}]
 
 # Drop B and B_N to their lanes
 # B takes the high lane on the left and the low lane on the right; B_N
@@ -377,19 +375,16 @@ foreach {name lane} [list MN1 $b_high_lane MN3 $b_low_lane MN4 $b_low_lane MN2 $
     draw::vwire m2 $x [expr {$lane - $reach}] $gate_row
     draw::via2 $x $lane vertical horizontal
 }
-set b_pin_bottom [expr {$gate_row + $reach - $pin_length}]
-pin::differential B 16 $b_pin_bottom [expr {$gate_row + $reach}] input
-pin::differential B_N 17 $b_pin_bottom [expr {$gate_row + $reach}] input
+pin::differential B 16 $b_pin_foot [expr {$gate_row + $reach}] input
+pin::differential B_N 17 $b_pin_foot [expr {$gate_row + $reach}] input
 
 # Run B's halves on Metal3, joined across the lanes on the centre line
 draw::hwire m3 $b_high_lane $lane_left [expr {$centre + $half}]
 draw::vwire m3 $centre [expr {$b_low_lane - $half}] [expr {$b_high_lane + $half}]
-draw::hwire m3 $b_low_lane [expr {$centre - $half}] $lane_right
+draw::hwire m3 $b_low_lane [expr {$centre - $half}] [expr {[dict get $drop_x MN3] + $reach}]
 
 # Run B_N's halves on Metal3, joined over B's crossing on Metal4
-# The Metal4 join lies above A_N's lane, where B's would couple to A_N alone.
-set b_n_end [expr {$lane_left - 0.40}]
-draw::hwire m3 $b_low_lane $b_n_end $twist_left
+draw::hwire m3 $b_low_lane $lane_left $twist_left
 draw::hwire m3 $b_high_lane $twist_right $lane_right
 draw::via via3 m3 m4 $twist_left $b_low_lane horizontal horizontal
 draw::via via3 m3 m4 $twist_right $b_high_lane horizontal horizontal
@@ -397,13 +392,9 @@ draw::hwire m4 $b_low_lane [expr {$twist_left - $reach}] [expr {$centre + $half}
 draw::vwire m4 $centre [expr {$b_low_lane - $half}] [expr {$b_high_lane + $half}]
 draw::hwire m4 $b_high_lane [expr {$centre - $half}] [expr {$twist_right + $reach}]
 
-# Hang a stub off the end of B_N's low lane toward the CLK rail
-# B's low lane is the longer, and nothing screens its right end from CLK.
-draw::rect m3 $b_n_end 3.15 [expr {$b_n_end + 0.20}] [expr {$b_low_lane + $half}]
-
 # Widen B_N's low lane down over A's drop
 # A's drop has B's via beside it on Metal2; the skirt gives it B_N above.
-draw::rect m3 [at -1.08] [expr {$a_strip_row + $reach + 0.215}] $twist_left [expr {$b_low_lane + $half}]
+draw::rect m3 [at -1.08] 3.71 $twist_left [expr {$b_low_lane + $half}]
 
 # Shield B_N's pin from the CLK_I riser with VSS
 # B_N's pin stands between B's and the riser, and would see CLK_I alone.

@@ -95,3 +95,12 @@ foreach kind {a b} {
     figure inputs_${kind}_swing $worst
     figure ${kind}_load_ff [equivalent_load "the [string toupper $kind] pair" $worst $pairs]
 }
+
+# Record the lowest swing into the nets with wire
+# These swings are kept as they are, wrong decisions included, because
+# they are recorded figures and no load is read from them.
+foreach net {a_wire b_wire demo} {
+    puts "dycml_inputs: reading inputs_case_$net"
+    set worst [tcl::mathfunc::min {*}[swings [file join $folder inputs_case_$net.txt]]]
+    figure inputs_${net}_swing $worst
+}

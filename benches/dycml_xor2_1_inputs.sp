@@ -49,6 +49,33 @@ xload_b held_high held_low xb xb_n load_b load_b_n clk3 sel vdd vss dycml_xor2_1
 cload_b load_b 0 2f
 cload_b_n load_b_n 0 2f
 
+* cases A and B with a 10 um branch of Metal2 on each rail, 0.93 fF by the
+* tech LEF, as when each x_i of the demonstrator has its own key XOR
+xdrive_a_wire a a_n b b_n xaw xaw_n clk1 clk2 sel vdd vss driven_xor
+xload_a_wire xaw xaw_n held_high held_low load_aw load_aw_n clk3 sel vdd vss dycml_xor2_1
+cwire_a xaw 0 0.93f
+cwire_a_n xaw_n 0 0.93f
+cload_aw load_aw 0 2f
+cload_aw_n load_aw_n 0 2f
+xdrive_b_wire a a_n b b_n xbw xbw_n clk1 clk2 sel vdd vss driven_xor
+xload_b_wire held_high held_low xbw xbw_n load_bw load_bw_n clk3 sel vdd vss dycml_xor2_1
+cwire_b xbw 0 0.93f
+cwire_b_n xbw_n 0 0.93f
+cload_bw load_bw 0 2f
+cload_bw_n load_bw_n 0 2f
+
+* the demonstrator's heaviest key-XOR net, one A pair, one B pair and two
+* 10 um branches on each rail (finding R16)
+xdrive_demo a a_n b b_n xd xd_n clk1 clk2 sel vdd vss driven_xor
+xload_demo_a xd xd_n held_high held_low load_da load_da_n clk3 sel vdd vss dycml_xor2_1
+xload_demo_b held_high held_low xd xd_n load_db load_db_n clk3 sel vdd vss dycml_xor2_1
+cwire_demo xd 0 1.86f
+cwire_demo_n xd_n 0 1.86f
+cload_da load_da 0 2f
+cload_da_n load_da_n 0 2f
+cload_db load_db 0 2f
+cload_db_n load_db_n 0 2f
+
 * references, the driver into capacitors
 xdrive_1f a a_n b b_n x1 x1_n clk1 clk2 sel vdd vss driven_xor
 c1 x1 0 1f
@@ -81,6 +108,9 @@ reset
 tran 10p 101n 0 50p
 wrdata inputs_case_a.txt v(clk2) v(a) v(b) v(xa) v(xa_n)
 wrdata inputs_case_b.txt v(clk2) v(a) v(b) v(xb) v(xb_n)
+wrdata inputs_case_a_wire.txt v(clk2) v(a) v(b) v(xaw) v(xaw_n)
+wrdata inputs_case_b_wire.txt v(clk2) v(a) v(b) v(xbw) v(xbw_n)
+wrdata inputs_case_demo.txt v(clk2) v(a) v(b) v(xd) v(xd_n)
 wrdata inputs_ref_1f.txt v(clk2) v(a) v(b) v(x1) v(x1_n)
 wrdata inputs_ref_2f.txt v(clk2) v(a) v(b) v(x2) v(x2_n)
 wrdata inputs_ref_3f.txt v(clk2) v(a) v(b) v(x3) v(x3_n)

@@ -1,5 +1,7 @@
 * dycml_xor2_1 swing at the ends of its load and clock-edge window
 
+* Each end of the load window runs with CLK edges of 20 ps and of 200 ps.
+
 * the second level is the cell under test, fed by two first-level gates
 .param per=10n tclk=50p td=2.5n lag=0.1n load=2f sel=0
 
@@ -34,68 +36,68 @@ cx_n x_n 0 {load}
 .control
 option method=gear reltol=1e-5 trtol=1
 
-* 0.4 V setting, light load
+* 0.4 V setting, light load, fast clock edge
 alterparam sel=0
 alterparam load=1.75f
-alterparam tclk=50p
-reset
-tran 10p 51n 0 50p
-wrdata window_0v4_light.txt v(clk2) v(a) v(b) v(x) v(x_n)
-
-* 0.4 V setting, heavy load
-alterparam sel=0
-alterparam load=2.25f
-alterparam tclk=50p
-reset
-tran 10p 51n 0 50p
-wrdata window_0v4_heavy.txt v(clk2) v(a) v(b) v(x) v(x_n)
-
-* 0.4 V setting, fast clock edge
-alterparam sel=0
-alterparam load=2f
 alterparam tclk=20p
 reset
 tran 10p 51n 0 50p
-wrdata window_0v4_fast.txt v(clk2) v(a) v(b) v(x) v(x_n)
+wrdata window_0v4_light_fast.txt v(clk2) v(a) v(b) v(x) v(x_n)
 
-* 0.4 V setting, slow clock edge
+* 0.4 V setting, light load, slow clock edge
 alterparam sel=0
-alterparam load=2f
+alterparam load=1.75f
 alterparam tclk=200p
 reset
 tran 10p 51n 0 50p
-wrdata window_0v4_slow.txt v(clk2) v(a) v(b) v(x) v(x_n)
+wrdata window_0v4_light_slow.txt v(clk2) v(a) v(b) v(x) v(x_n)
 
-* 0.8 V setting, light load
-alterparam sel=1
-alterparam load=1.75f
-alterparam tclk=50p
-reset
-tran 10p 51n 0 50p
-wrdata window_0v8_light.txt v(clk2) v(a) v(b) v(x) v(x_n)
-
-* 0.8 V setting, heavy load
-alterparam sel=1
+* 0.4 V setting, heavy load, fast clock edge
+alterparam sel=0
 alterparam load=2.25f
-alterparam tclk=50p
-reset
-tran 10p 51n 0 50p
-wrdata window_0v8_heavy.txt v(clk2) v(a) v(b) v(x) v(x_n)
-
-* 0.8 V setting, fast clock edge
-alterparam sel=1
-alterparam load=2f
 alterparam tclk=20p
 reset
 tran 10p 51n 0 50p
-wrdata window_0v8_fast.txt v(clk2) v(a) v(b) v(x) v(x_n)
+wrdata window_0v4_heavy_fast.txt v(clk2) v(a) v(b) v(x) v(x_n)
 
-* 0.8 V setting, slow clock edge
-alterparam sel=1
-alterparam load=2f
+* 0.4 V setting, heavy load, slow clock edge
+alterparam sel=0
+alterparam load=2.25f
 alterparam tclk=200p
 reset
 tran 10p 51n 0 50p
-wrdata window_0v8_slow.txt v(clk2) v(a) v(b) v(x) v(x_n)
+wrdata window_0v4_heavy_slow.txt v(clk2) v(a) v(b) v(x) v(x_n)
+
+* 0.8 V setting, light load, fast clock edge
+alterparam sel=1
+alterparam load=1.75f
+alterparam tclk=20p
+reset
+tran 10p 51n 0 50p
+wrdata window_0v8_light_fast.txt v(clk2) v(a) v(b) v(x) v(x_n)
+
+* 0.8 V setting, light load, slow clock edge
+alterparam sel=1
+alterparam load=1.75f
+alterparam tclk=200p
+reset
+tran 10p 51n 0 50p
+wrdata window_0v8_light_slow.txt v(clk2) v(a) v(b) v(x) v(x_n)
+
+* 0.8 V setting, heavy load, fast clock edge
+alterparam sel=1
+alterparam load=2.25f
+alterparam tclk=20p
+reset
+tran 10p 51n 0 50p
+wrdata window_0v8_heavy_fast.txt v(clk2) v(a) v(b) v(x) v(x_n)
+
+* 0.8 V setting, heavy load, slow clock edge
+alterparam sel=1
+alterparam load=2.25f
+alterparam tclk=200p
+reset
+tran 10p 51n 0 50p
+wrdata window_0v8_heavy_slow.txt v(clk2) v(a) v(b) v(x) v(x_n)
 .endc
 .end

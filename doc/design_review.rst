@@ -147,9 +147,10 @@ held for the plan are listed here.
        swing goes as one over the output load, and a gate holds its band
        only in a narrow window around 2 fF.
      - The case holds. The rating of dycml_xor2_1 is stated as a window of
-       1.75 fF to 2.25 fF, and the swing is benched at both ends. After
-       extraction the 0.4 V setting misses the band at the heavy end of that
-       window at ss for one input pair. A gate that drives two inputs and
+       1.75 fF to 2.25 fF, and the swing is benched at both ends, each
+       with CLK edges of 20 ps and 200 ps. After extraction the 0.4 V
+       setting misses the band at the heavy end of that window at ss and
+       at its light end at tt. A gate that drives two inputs and
        wiring, as in the demonstrator, needs a cell rated for that load,
        which the kit does not have yet.
      - Rows ``xor2_window_swing_0v4`` and ``xor2_window_swing_0v8`` of the
@@ -243,8 +244,15 @@ measured figures through it.
      - high
      - Each x_i is computed by two key-XOR gates unless the XOR's window
        is shown to cover both, and the cascade bench carries that net.
-     - Not built yet. The window bench and the cascade bench of step 4
-       carry the net, and step 8 builds the demonstrator. *Open.*
+     - The bench ``dycml_xor2_1_inputs`` records a gate's lowest swing at
+       the 0.4 V setting and 50 MHz into that net (row
+       ``xor2_demo_net_swing_0v4``) and into one A or one B pair with a
+       10 um branch (rows ``xor2_a_wire_swing_0v4`` and
+       ``xor2_b_wire_swing_0v4``). In the run of ``signoff sim
+       signoff/dycml.toml dycml_xor2_1_inputs`` at ss they are 0.18 V,
+       0.36 V and 0.26 V, so only the gate that drives an A pair stays in
+       band. The cascade bench of step 4 and the demonstrator of step 8
+       are not built. *Open.*
    * - R17
      - The gates' own clock inverters dilute NED several times.
      - medium

@@ -89,8 +89,9 @@ Ratings
 The cell is rated for an output load of 1.75 fF to 2.25 fF on each of X and
 X_N, and for CLK edges at the cell of 20 ps to 200 ps. At the 0.8 V setting
 the swing stays in its band over that whole window. At the 0.4 V setting the
-swing falls nearly as one over the output load. It leaves the band at ss at
-the heavy end of the window and at tt at the light end, and both points are
+swing falls nearly as one over the output load. The window bench runs each
+end of the window with CLK edges of 20 ps and 200 ps. The swing leaves the
+band at ss at the heavy end and at tt at the light end, and those points are
 listed in ``signoff/pending``. A larger load needs a cell rated for it.
 
 A gate input loads its driver harder while both gates evaluate than its
@@ -111,6 +112,20 @@ and 18.8 um to 24.2 um of Metal2, at 0.093 fF per um from the tech LEF.
 One A input fits in it only with less than 1.3 um of wire, and one B input
 does not fit, so the cell cannot yet drive an input of its own kind over a
 routed net.
+
+The same bench records the lowest swing into nets with wire at 50 MHz.
+
+================================================  ======  ======  ==============================
+Net on each rail                                  tt (V)  ss (V)  Recorded row
+================================================  ======  ======  ==============================
+one A pair and 10 um of Metal2                    0.41    0.36    ``xor2_a_wire_swing_0v4``
+one B pair and 10 um of Metal2                    0.29    0.26    ``xor2_b_wire_swing_0v4``
+one A pair, one B pair and two 10 um branches     0.20    0.18    ``xor2_demo_net_swing_0v4``
+================================================  ======  ======  ==============================
+
+These figures come from ``signoff sim signoff/dycml.toml dycml_xor2_1_inputs``
+at each corner. The last net is the heaviest key-XOR net of the
+demonstrator (finding R16).
 
 Cascading
 ---------

@@ -29,7 +29,9 @@ Bench                      What it runs                                    Figur
                            dycml_xor2_1 blocks                             skew, charge of each CLK pin
 ``dycml_xor2_1_inputs``    a second-level XOR driving the A pair or the    load of an A and of a B input, each as
                            B pair of a third-level XOR, and driving        the capacitance that gives the same
-                           capacitors of 1 fF to 10 fF, all at 50 MHz      lowest swing at the 0.4 V setting
+                           capacitors of 1 fF to 10 fF, all at 50 MHz;     lowest swing at the 0.4 V setting;
+                           also one pair with 10 um of Metal2, and the     lowest swing into the nets with wire
+                           demonstrator's key-XOR net
 =========================  ==============================================  ==========================================
 
 Each figure is printed once for every evaluation after the first, which

@@ -44,6 +44,9 @@ proc inputs_clean {} {
     }
     dict set swings case_a {0.45 0.45 0.45 0.45}
     dict set swings case_b {0.30 0.30 0.30 0.30}
+    dict set swings case_a_wire {0.40 0.40 0.40 0.40}
+    dict set swings case_b_wire {0.27 0.27 0.27 0.27}
+    dict set swings case_demo {0.18 0.18 0.18 0.18}
     return $swings
 }
 
@@ -122,6 +125,27 @@ check "references that rise with load fail" {$code != 0 && [string match "*does 
 inputs_case {case_b {0.30 -0.30 0.30 0.30}}
 lassign [inputs_run] code output
 check "a wrong decision into an input fails" {$code != 0 && [string match "*wrong decision*" $output]} $output
+
+# Record the nets with wire, wrong decisions included
+inputs_case
+lassign [inputs_run] code output
+check "the demonstrator net's swing is recorded" {$code == 0 && [inputs_near [inputs_value $output inputs_demo_swing] 0.18]} $output
+foreach {order cycles} {first {0.15 0.18 0.18 0.18} last {0.18 0.18 0.18 0.15}} {
+    inputs_case [list case_demo $cycles]
+    lassign [inputs_run] code output
+    check "the lowest demonstrator swing is taken when it comes $order" {$code == 0 && [inputs_near [inputs_value $output inputs_demo_swing] 0.15]} $output
+}
+inputs_case {case_b_wire {0.27 -0.05 0.27 0.27}}
+lassign [inputs_run] code output
+check "a wrong decision into a net with wire is recorded as it is" {$code == 0 && [inputs_near [inputs_value $output inputs_b_wire_swing] -0.05]} $output
+inputs_case
+file delete [file join $inputs_scratch inputs_case_demo.txt]
+lassign [inputs_run] code output
+check "a missing demonstrator case fails" {$code != 0 && [string match "*no waveform file*" $output]} $output
+inputs_case
+file copy -force [file join tests cases garbled_wave.txt] [file join $inputs_scratch inputs_case_a_wire.txt]
+lassign [inputs_run] code output
+check "a garbled case with wire fails" {$code != 0 && [inputs_value $output inputs_a_wire_swing] eq ""} $output
 
 # Shorten, remove, garble and empty the files
 inputs_case {case_a {0.45 0.45 0.45}}

@@ -419,3 +419,33 @@ ratio_10 adds 6.39 um2 to the cell, draws 20.76 fJ at the 0.4 V setting and
 clamp, is the limit. No follower or divider tried in this round raises it,
 so the next change has to speed the fall at ss rather than move the clamp
 level.
+
+What speeding the fall would take
+---------------------------------
+
+This section is an estimate from recorded figures, not a run. It uses the
+redrawn cell.
+
+Widening Q1 and the network by a factor k speeds the fall about k times,
+but it also makes the inputs of the next gate about k times heavier. The B
+input's load of 4.67 fF at ss (row ``xor2_input_load_b``) holds 2.69 fF of
+wiring in the netlist that ``signoff extract`` writes, so about 1.98 fF of
+it grows with the devices. Today's gate reaches the band at ss and 100 MHz
+only just, at 2 fF (0.345 V in the CI run's sign-off). For a gate k times
+wider to drive one B input of its own kind and 10 um of Metal2 as fast as
+today's gate drives 2 fF, 2k fF must reach 1.98k fF plus 2.69 fF plus
+0.93 fF, which needs k of about 180. Widening alone therefore cannot reach
+the window, and the gate has to drive more charge per unit of input
+capacitance, for example through a larger input swing or a shorter
+network, which the first round found to lose swing at ss (steer_1 and
+steer_2).
+
+The bench that measures a gate driving a gate shows a second limit. Under
+the clock-delay rule a level's clock rises td after the level before, and
+td may be 2.5 ns, so at 100 MHz a third level's clock would rise as the
+first level's falls. A gate with DyCML-driven inputs can then drive another
+DyCML gate only below 100 MHz, which is why ``dycml_xor2_1_inputs`` runs at
+50 MHz. At 100 MHz, the gates that drive gate inputs are the first level,
+whose own inputs swing fully. The plan's rule asks for both at once, and
+the window might be stated for each level and rate instead. That choice
+belongs to the plan and is not made here.

@@ -10,7 +10,7 @@ puts "build: $cell"
 
 # Load the procedures, draw the cell and write its views
 if {[catch {
-    foreach part {rules draw devices frame pins array cells output} {
+    foreach part {rules draw devices frame pins array dycml cells output} {
         source [file join layout $part.tcl]
     }
     build::cell $cell

@@ -1,7 +1,7 @@
 # DyCML kit build
 
-LIBRARY := dycml_xor2_1 clkbuf_dyc_4
-CELLS := $(LIBRARY) dycml_xor2_1_array
+LIBRARY := dycml_xor2_1 dycml_buf_1 clkbuf_dyc_4
+CELLS := $(LIBRARY) dycml_xor2_1_array dycml_mixed_array
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/dycml.toml
 
@@ -13,6 +13,7 @@ CHARACTERISE := tclsh char/characterise.tcl
 CHAR_SOURCES := $(wildcard char/*.tcl)
 
 BLOCK := build/block/6_final.odb
+BLOCK_CELLS := dycml_xor2_1 clkbuf_dyc_4
 BLOCK_SOURCES := $(wildcard flow/*.tcl flow/*.sh flow/dycml_block/*)
 
 .PHONY: all gds lib compare views lvs-klayout block load-window check signoff clean
@@ -70,6 +71,7 @@ views: all lib compare
 
 # Draw the array after its block, which its Magic session draws again
 build/gds/dycml_xor2_1_array.gds: build/gds/dycml_xor2_1.gds
+build/gds/dycml_mixed_array.gds: build/gds/dycml_xor2_1.gds build/gds/dycml_buf_1.gds
 
 # Rebuild the views of one cell, as a planted fault does
 gds:
@@ -78,7 +80,7 @@ gds:
 # Place and route dycml_block with OpenROAD-flow-scripts under build/block
 block: $(BLOCK)
 
-$(BLOCK): $(foreach cell,$(LIBRARY),build/gds/$(cell).gds build/lef/$(cell).lef) $(LIBS) $(BLOCK_SOURCES)
+$(BLOCK): $(foreach cell,$(BLOCK_CELLS),build/gds/$(cell).gds build/lef/$(cell).lef) $(LIBS) $(BLOCK_SOURCES)
 	bash flow/run_block.sh
 
 # Judge every DyCML net of the routed block against its load window

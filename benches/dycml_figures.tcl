@@ -95,7 +95,7 @@ if {[llength $argv] == 0} {
 }
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 foreach name $argv {
-    if {![regexp {^(swing|window|energy|array)_(0v[48])(?:_(\w+))?$} $name -> kind setting tag]} {
+    if {![regexp {^(swing|window|energy|array|input|chain)_(0v[48])(?:_(\w+))?$} $name -> kind setting tag]} {
         fail "can't tell the figures of '$name'"
     }
     puts "dycml_figures: reading $name"
@@ -120,6 +120,22 @@ foreach name $argv {
         window - array {
             foreach result $results {
                 figure ${kind}_swing_$setting [dict get $result swing]
+            }
+        }
+        input {
+            if {$tag eq ""} {
+                fail "the input file '$name' does not name its pair"
+            }
+            foreach result $results {
+                figure input_${tag}_swing_$setting [dict get $result swing]
+            }
+        }
+        chain {
+            foreach result $results {
+                figure chain_swing_$setting [dict get $result swing]
+            }
+            foreach result $results {
+                figure chain_eval90_${setting}_ns [expr {[dict get $result evaluation] * 1e9}]
             }
         }
         energy {

@@ -55,15 +55,18 @@ Findings of the first review
      - medium
      - The later level's clock falls at most 0.15 ns after the earlier
        one's.
-     - The XOR bench lets the second level's clock fall 0.1 ns late. The
-       cascade bench is not built yet (step 4). *Open.*
+     - The XOR bench lets the second level's clock fall 0.1 ns late, and
+       the bench ``dycml_cascade`` clocks three levels this way at 50 MHz
+       (rows ``cascade_swing_0v4`` and ``cascade_swing_0v8``).
    * - R5
      - Mismatch was left out of the swing budget.
      - medium
      - The XOR's swing rows hold over 30 mismatch samples, and so does the
        cascade row.
-     - Rows ``xor2_swing_0v4_mismatch`` and ``xor2_swing_0v8_mismatch``.
-       The cascade row ``cascade_swing_0v4_mismatch`` waits for step 4.
+     - Rows ``xor2_swing_0v4_mismatch`` and ``xor2_swing_0v8_mismatch``,
+       and ``cascade_swing_0v4_mismatch`` of the bench ``dycml_cascade``,
+       whose 30 samples at tt gave 0.359 V to 0.447 V in the sign-off
+       run of ``make signoff``.
    * - R6
      - The power term missed the simulated power by three to four times.
      - high
@@ -251,8 +254,9 @@ measured figures through it.
        ``xor2_b_wire_swing_0v4``). In the run of ``signoff sim
        signoff/dycml.toml dycml_xor2_1_inputs`` at ss they are 0.18 V,
        0.36 V and 0.26 V, so only the gate that drives an A pair stays in
-       band. The cascade bench of step 4 and the demonstrator of step 8
-       are not built. *Open.*
+       band. The cascade bench ``dycml_cascade`` loads each gate with a
+       gate's inputs but does not carry this net, and the demonstrator of
+       step 8 is not built. *Open.*
    * - R17
      - The gates' own clock inverters dilute NED several times.
      - medium
@@ -315,8 +319,9 @@ are not kept in the project, so the figures here are the review's own.
      - high
      - Compute each x_i with two XORs or drive it from a stronger cell,
        and rate the 0.8 V window on its own.
-     - Not built. The cascade bench of step 4 carries the net, and the
-       demonstrator of step 8 takes the fix (R16). *Open.*
+     - The input-load bench records the net at the 0.4 V setting (R16).
+       The 0.8 V setting of that net is not recorded, and the
+       demonstrator of step 8 takes the fix. *Open.*
    * - V4
      - The window's heavy end of 2.50 fF lies 0.03 fF above one A input
        plus 1 um of wire, and its light end of 2.00 fF is one grid step

@@ -32,6 +32,14 @@ threshold, which made the swing follow the corner much more strongly.
 Layout
 ------
 
+Every DyCML gate of the kit is a block of two rows and 20 sites, 9.60 um
+by 7.56 um. The latch, Q1, the output wiring and pins, the C1 bank with
+its resets and select switch, the clock inverters and the VDD strap are
+drawn by the procedures in ``layout/dycml.tcl`` at the same place in every
+gate, and a gate's own script draws its network and inputs around them.
+The XOR's GDS and LEF came out identical when its script moved to these
+procedures.
+
 dycml_xor2_1 is 9.60 um wide. The six network devices share one strip of
 diffusion, so that X, X_N and the inner nodes N1 and N2 each have one
 shared drain, and the routing of each pair (X and X_N, N1 and N2, A and
@@ -127,6 +135,58 @@ These figures come from ``signoff sim signoff/dycml.toml dycml_xor2_1_inputs``
 at each corner. The last net is the heaviest key-XOR net of the
 demonstrator (finding R16).
 
+The buffer
+----------
+
+dycml_buf_1 gives X = A. Its network is one pair on the tail, drawn where
+the XOR's lower level sits, so A and A_N take the XOR's wiring of A and
+A_N with the names exchanged. A_N drops straight to track 12, and A turns
+under the tail to track 11.
+
+=======  =========  ====================================================
+Pin      Direction  Function
+=======  =========  ====================================================
+A, A_N   input      input pair, complementary while CLK is high
+X, X_N   output     X = A and X_N its complement while CLK is high,
+                    both high while CLK is low
+CLK      input      clock, full swing, on the Metal3 clock rail
+SEL      input      swing setting, static, on the Metal3 select rail
+VDD      supply     the two outer Metal1 rails
+VSS      ground     the middle Metal1 rail
+=======  =========  ====================================================
+
+A single pair loses less of D's charge to inner nodes than the XOR's two
+levels, so with the XOR's sizes its swing at the 0.4 V setting lay above
+the band at tt (0.497 V), and C1a at its smallest drawn width of 0.15 um
+still gave 0.474 V. The buffer therefore carries a tail capacitor, an NMOS
+of 0.50 um by 0.40 um with its channel on TAIL and its gate on VDD, right
+of the network. TAIL is precharged through the network, and the charge
+that this capacitor gives D when Q1 turns on no longer comes from the
+falling output.
+
+The buffer is rated like the XOR, for 1.75 fF to 2.25 fF on each of X and
+X_N and CLK edges of 20 ps to 200 ps, and the bench ``dycml_buf_1_window``
+holds both settings in band over that window. The load of its own A pair
+driven by a gate is not measured yet, so its window is not yet stated in
+inputs by kind.
+
+===================================  ===============  ===============
+Figure                               tt               ss
+===================================  ===============  ===============
+swing, 0.4 V setting, 100 MHz        0.433 to 0.443   0.384 to 0.404
+swing, 0.4 V setting, 10 MHz         0.425 to 0.431   0.391 to 0.395
+swing, 0.8 V setting, 100 MHz        0.836 to 0.838   0.755 to 0.758
+90% evaluation time, 0.4 V setting  up to 1.67 ns    up to 1.90 ns
+window swing, 0.4 V setting          0.413 to 0.451   0.365 to 0.416
+window swing, 0.8 V setting          0.830 to 0.864   0.751 to 0.777
+===================================  ===============  ===============
+
+These figures come from ``signoff sim signoff/dycml.toml dycml_buf_1`` and
+``signoff sim signoff/dycml.toml dycml_buf_1_window`` at each corner, with
+a first-level dycml_buf_1 driving the cell under test. The array
+``dycml_mixed_array`` places the buffer beside the XOR in every pair and
+flip, and every block of it decides at both settings.
+
 Cascading
 ---------
 
@@ -136,3 +196,32 @@ ss plus 0.3 ns, and falls at most 0.15 ns after the previous level's. The
 specification limits the 90% evaluation time at ss to 2.2 ns, so td is at
 most 2.5 ns. The benches clock the cell under test 2.5 ns after its first
 level and let its clock fall 0.1 ns late.
+
+At 100 MHz the phase of 5 ns holds two levels under this rule, so a gate
+with DyCML-driven inputs can drive another DyCML gate only at a lower rate.
+The bench ``dycml_cascade`` therefore runs at 50 MHz. Two first-level XORs,
+each buffering a data bit from full-swing data, drive the A and B pairs of
+a second-level XOR, which drives the A pair of a third-level XOR. Every net
+carries the inputs that it drives and 1.2 fF of wire, about the wiring of
+the routed A nets of ``dycml_block``, and no capacitor stands in for a gate.
+The bench prints the swing of the cell under test and of both of its input
+pairs. The bench ``dycml_chain`` runs a chain of XOR, buffer and XOR in the
+same way and records the swing and timing of its third level.
+
+===========================================  ===============  ===============
+Figure, 50 MHz                               tt               ss
+===========================================  ===============  ===============
+cell under test, 0.4 V setting               0.392 to 0.443   0.338 to 0.399
+cell under test, 0.8 V setting               0.822 to 0.839   0.740 to 0.756
+its A pair, 0.4 V setting                    0.412 to 0.436   0.382 to 0.407
+its B pair, 0.4 V setting                    0.309 to 0.343   0.280 to 0.316
+chain's third level, 0.4 V setting           0.475 to 0.478   0.439 to 0.443
+chain's third level, 90% evaluation, 0.4 V   up to 1.11 ns    up to 1.82 ns
+===========================================  ===============  ===============
+
+These figures come from ``signoff sim signoff/dycml.toml dycml_cascade``
+and ``signoff sim signoff/dycml.toml dycml_chain`` at each corner. The cell under test misses the band at ss for one input pair,
+because the gate that drives its B pair is loaded past its window, and the
+miss is listed in ``signoff/pending``. The chain's third level drives only
+wire, so its swing lies above the band at tt, and it is recorded without a
+limit.

@@ -25,6 +25,15 @@ Bench                      What it runs                                    Figur
                            supply, with equal and with unequal loads       data, highest clock rate
 ``dycml_xor2_1_array``     every block of the abutment array, full-swing   swing of each block
                            data
+``dycml_buf_1``            the buffer, as ``dycml_xor2_1`` runs the XOR    swing, 90% evaluation time, high-side lift
+``dycml_buf_1_window``     the buffer, as ``dycml_xor2_1_window`` runs     swing
+                           the XOR
+``dycml_mixed_array``      every block of the array of XORs and buffers,   swing of each block
+                           full-swing data
+``dycml_cascade``          a second-level XOR between first-level XORs     swing of the cell under test and of its
+                           and a third-level XOR at 50 MHz                 input pairs
+``dycml_chain``            a chain of XOR, buffer and XOR at 50 MHz        swing and 90% evaluation time of the
+                                                                           third level
 ``clkbuf_dyc_4_row``       clkbuf_dyc_4 driving a rail of 16 extracted     CLK edge and delay at the 16th block,
                            dycml_xor2_1 blocks                             skew, charge of each CLK pin
 ``dycml_xor2_1_inputs``    a second-level XOR driving the A pair or the    load of an A and of a B input, each as

@@ -28,24 +28,32 @@ namespace eval array {
     }
 
     # Place a row of abutting instances of a cell at y, one for each orientation
+    # With an empty cell, each entry of the sequence names its own cell and
+    # orientation, as in {dycml_buf_1 FN}.
     proc row {cell y sequence} {
         variable instances
         variable orientations
-        lassign [dict get $::frame::sizes $cell] width height
         set x 0.0
-        foreach orientation $sequence {
+        foreach entry $sequence {
+            set orientation $entry
+            if {$cell eq "" || [llength $entry] == 2} {
+                lassign $entry entry_cell orientation
+            } else {
+                set entry_cell $cell
+            }
+            lassign [dict get $::frame::sizes $entry_cell] width height
             set index [llength $instances]
-            set name ${cell}_$index
+            set name ${entry_cell}_$index
             magic::box values 0 0 0 0
             if {$orientation eq "FN"} {
                 set child_x $width
             } else {
                 set child_x 0.0
             }
-            getcell $cell [dict get $orientations $orientation] \
+            getcell $entry_cell [dict get $orientations $orientation] \
                 child [draw::snap $child_x]um 0um parent [draw::snap $x]um [draw::snap $y]um
             identify $name
-            lappend instances [list $name $cell $x $y $orientation $width]
+            lappend instances [list $name $entry_cell $x $y $orientation $width]
             puts "array: $name at x = [format %.2f $x], y = [format %.2f $y], $orientation"
             set x [expr {$x + $width}]
         }

@@ -10,6 +10,32 @@ namespace eval dycml {
     # Size table of the cell being drawn
     variable sizes {}
 
+    # Sizes of the shared devices: total width and length in um, fingers
+    # A cell's own table adds its network, Q1 and C1a, and may override
+    # any of these. MC1B's two fingers split its width on the 10 nm grid,
+    # which the generator draws exactly.
+    variable shared_sizes {
+        MP1  0.30 0.13 1
+        MP2  0.30 0.13 1
+        MP3  0.30 0.13 1
+        MP4  0.30 0.13 1
+        MP5  0.50 0.13 1
+        MP6  0.60 0.13 1
+        MN7  0.30 0.13 1
+        MN8  0.30 0.13 1
+        MN9  0.30 0.13 1
+        MN10 0.50 0.13 1
+        MN11 0.30 0.13 1
+        MC1B 1.00 1.00 2
+    }
+
+    # Widths that the shared drawing leaves room for
+    variable ranges {
+        MQ1  0.90 1.04
+        MC1A 0.15 1.60
+        MC1B 0.80 1.30
+    }
+
     # Names that a cell's script may share with these procedures
     variable shared {}
 }
@@ -22,17 +48,24 @@ proc dycml::use {args} {
 }
 
 # Link the shared names into the global scope of a cell's script
+# A link made by an earlier cell is made again. A plain variable of the
+# same name is removed first, since unsetting a link would remove the
+# namespace variable behind it.
 proc dycml::share {args} {
     foreach name $args {
-        uplevel #0 [list unset -nocomplain $name]
-        uplevel #0 [list upvar #0 ::dycml::$name $name]
+        if {[catch {uplevel #0 [list upvar #0 ::dycml::$name $name]}]} {
+            uplevel #0 [list unset $name]
+            uplevel #0 [list upvar #0 ::dycml::$name $name]
+        }
     }
 }
 
 # Return one column of the size table
+# The cell's own table comes before the shared one.
 proc dycml::size {name column} {
     variable sizes
-    foreach {device width length fingers} $sizes {
+    variable shared_sizes
+    foreach {device width length fingers} [concat $sizes $shared_sizes] {
         if {$device eq $name} {
             return [dict get [dict create width $width length $length fingers $fingers] $column]
         }
@@ -85,10 +118,10 @@ proc dycml::join_gates {upper lower} {
 }
 
 # Start a DyCML block and set the kit's rows and columns
-# ranges lists, for some devices, the widths that the drawing leaves room
-# for, and a size outside them stops the drawing.
-proc dycml::begin {cell sizes ranges ports} {
+# A size outside the widths that the drawing leaves room for stops it.
+proc dycml::begin {cell sizes ports} {
     variable shared
+    variable ranges
     set dycml::sizes $sizes
     foreach {name low high} $ranges {
         set width [size $name width]
@@ -127,7 +160,8 @@ proc dycml::begin {cell sizes ranges ports} {
         d_bar_row clock_i_turn_row lower_nmos_row q1_row c1a_row strip_top \
         clock_i_gate clock_n_gate clock_n_via clock_i_riser clock_i_step_row \
         clock_i_outer clock_i_mirror clock_i_mirror_bottom clock_x \
-        reset_near_x reset_far_x switch_x c1a_right c1b_right c1b_bottom
+        reset_near_x reset_far_x switch_x c1a_right c1b_right c1b_bottom \
+        island_bottom island_top upright_via_row turn_row straight_foot
 
     # Set the rows of the upper half
     # The network sits under the select rail with its gate contacts toward VSS;
@@ -177,6 +211,21 @@ proc dycml::begin {cell sizes ranges ports} {
     set c1b_right [at -2.28]
     set c1b_bottom 4.30
 
+    # Set the rows of the network's gate contacts
+    # Each contact sits on a Metal1 island between the VSS rail and the
+    # strip. An upright via stands on the island's lower edge.
+    set island_bottom [expr {$vss + $rules::supply_rail_width / 2.0 + $rules::metal1_space}]
+    set island_top [expr {$gate_row + $rules::contact_size / 2.0 + 0.05}]
+    set upright_via_row [expr {$island_bottom + $reach}]
+
+    # Set the feet of the pins of the input pair next to the tail
+    # One input of the pair turns under the tail on Metal2 just above the
+    # CLK rail, and the other's pin stops 0.21 um above that turn. No Metal3
+    # or Metal4 of the block lies over a pin's foot, so a router lands its
+    # via there.
+    set turn_row 2.835
+    set straight_foot 3.155
+
     # List the names that a cell's script may share
     set shared [list vss vdd_low vdd_high centre reach flank line_half \
         line_width pad_half pin_length gate_row lower_lane network_row \
@@ -186,7 +235,8 @@ proc dycml::begin {cell sizes ranges ports} {
         lower_nmos_row q1_row c1a_row strip_top clock_i_gate clock_n_gate \
         clock_n_via clock_i_riser clock_i_step_row clock_i_outer \
         clock_i_mirror clock_i_mirror_bottom clock_x reset_near_x \
-        reset_far_x switch_x c1a_right c1b_right c1b_bottom]
+        reset_far_x switch_x c1a_right c1b_right c1b_bottom island_bottom \
+        island_top upright_via_row turn_row straight_foot]
 }
 
 # Place the latch and tie its sources to the upper VDD rail
@@ -236,6 +286,70 @@ proc dycml::output {gate_device contact_x row latch latch_side network network_s
     draw::hwire m1 $jog_row [expr {min($network_x, $latch_x) - $line_half}] \
         [expr {max($network_x, $latch_x) + $line_half}] $line_width
     column_line $network $network_side [expr {$jog_row + $line_half}]
+}
+
+# Contact a network gate below the strip and drop it to Metal2
+# A horizontal via sits on the gate row, and a vertical one stands
+# upright on the island's lower edge, which it then fills. Each contact's
+# Metal1 ends 0.05 um past the contact, the end enclosure that M1.c1 asks
+# for. Returns the via's x.
+proc dycml::gate_drop {device gate_offset drop_offset pad} {
+    use gate_row island_bottom island_top upright_via_row reach flank
+    set x [at $gate_offset]
+    set via_x [at $drop_offset]
+
+    # Set the via's row and the island's top
+    if {$pad eq "horizontal"} {
+        set via_half $reach
+        set via_y $gate_row
+        set top $island_top
+    } else {
+        set via_half $flank
+        set via_y $upright_via_row
+        set top [expr {$via_y + $reach}]
+    }
+    device::gate_contact $device $x $gate_row
+    set left [expr {min($x - $rules::contact_size / 2.0, $via_x - $via_half)}]
+    set right [expr {max($x + $rules::contact_size / 2.0, $via_x + $via_half)}]
+
+    # Widen an upright via's island toward the via, clear of the network
+    set grow up
+    if {$pad eq "vertical"} {
+        set grow [expr {$via_x > $x ? "right" : "left"}]
+    }
+    draw::area_rect m1 $left $island_bottom $right $top $rules::metal1_area $grow
+    draw::via1 $via_x $via_y $pad vertical
+    return $via_x
+}
+
+# Take TAIL down the centre line to Q1's upper row
+# The lower via's Metal2 lies flat, 0.21 um above the input pair's turn.
+proc dycml::tail {q1 network side} {
+    use gate_row turn_row
+    set tail_x [at 0.0]
+    set tail_row [expr {max([device::centre_y [dict get $q1 top]], \
+        $turn_row + 2 * $rules::metal2_half + $rules::metal2_space)}]
+    column_line $network $side $gate_row
+    draw::via1 $tail_x $gate_row horizontal vertical
+    draw::vwire m2 $tail_x $tail_row $gate_row
+    draw::via1 $tail_x $tail_row horizontal horizontal
+}
+
+# Draw the pins of the input pair next to the tail
+# straight drops from its gate on track 12, and turned comes from its drop
+# right of the tail, under the tail and straight's foot, to track 11. Each
+# pin reaches up to the given top.
+proc dycml::tail_pair {straight straight_top turned turned_drop turned_top} {
+    use turn_row straight_foot upright_via_row
+    set half $rules::metal2_half
+    set turned_bottom [expr {$turn_row - $half}]
+    pin::differential $straight 12 $straight_foot $straight_top input
+    pin::differential $turned 11 $turned_bottom $turned_top input
+
+    # Take turned from its drop to its pin
+    set turned_pin [pin::track 11]
+    draw::vwire m2 $turned_drop $turned_bottom $upright_via_row
+    draw::hwire m2 $turn_row [expr {$turned_pin - $half}] [expr {$turned_drop + $half}]
 }
 
 # Draw X's and X_N's pins on tracks 13 and 14, each reaching up from its via

@@ -90,6 +90,18 @@ lassign [figures array_0v8_block3] code output
 set swings [values $output array_swing_0v8]
 check "an array block prints its signed swings" {[llength $swings] == 4 && [near [lindex $swings 3] -0.40]} $swings
 
+# Input pairs and chains print their own figures
+waves::write $scratch/input_0v4_b.txt [list $good $wrong $good $good]
+lassign [figures input_0v4_b] code output
+set swings [values $output input_b_swing_0v4]
+check "an input pair prints its signed swings" {$code == 0 && [llength $swings] == 4 && [near [lindex $swings 1] -0.40]} $swings
+waves::write $scratch/input_0v4.txt [list $good $good $good $good]
+lassign [figures input_0v4] code output
+check "an input file without its pair's name fails" {$code != 0 && [string match "*does not name its pair*" $output]} $output
+waves::write $scratch/chain_0v8.txt [list $good $good $good $good]
+lassign [figures chain_0v8] code output
+check "a chain prints its swings and evaluation times" {$code == 0 && [all_near [values $output chain_swing_0v8] 0.40] && [all_near [values $output chain_eval90_0v8_ns] 0.9 0.01]} $output
+
 # Energy spread and clock rate pick the extremes in either order
 waves::write $scratch/energy_0v4.txt [list $good $good $good $good] {10 11 12 13}
 lassign [figures energy_0v4] code output

@@ -1,15 +1,9 @@
 # dycml_xor2_1 layout
 
-# Set device sizes: total width and length in um, fingers
-# MQ1 and MC1A lie on their side, so their widths run along x. MC1B's two
-# fingers split its width on the 10 nm grid, which the generator draws exactly.
+# Set the sizes of the network, Q1 and C1a: width and length in um, fingers
+# The shared devices take the sizes in layout/dycml.tcl. MQ1 and MC1A lie
+# on their side, so their widths run along x.
 set sizes {
-    MP1  0.30 0.13 1
-    MP2  0.30 0.13 1
-    MP3  0.30 0.13 1
-    MP4  0.30 0.13 1
-    MP5  0.50 0.13 1
-    MP6  0.60 0.13 1
     MN1  0.50 0.26 1
     MN2  0.50 0.26 1
     MN3  0.50 0.26 1
@@ -17,34 +11,17 @@ set sizes {
     MN5  0.50 0.26 1
     MN6  0.50 0.26 1
     MQ1  1.00 0.26 1
-    MN7  0.30 0.13 1
-    MN8  0.30 0.13 1
-    MN9  0.30 0.13 1
-    MN10 0.50 0.13 1
-    MN11 0.30 0.13 1
     MC1A 0.39 0.13 1
-    MC1B 1.00 1.00 2
-}
-
-# Set the widths that the drawing leaves room for
-set ranges {
-    MQ1  0.90 1.04
-    MC1A 0.15 1.60
-    MC1B 0.80 1.30
 }
 
 # Start the block with the kit's DyCML rows and columns
-dycml::begin dycml_xor2_1 $sizes $ranges {A A_N B B_N X X_N CLK SEL VDD VSS}
+dycml::begin dycml_xor2_1 $sizes {A A_N B B_N X X_N CLK SEL VDD VSS}
 namespace import ::dycml::*
 dycml::share {*}$dycml::shared
 
-# Set the rows of the inputs' feet
-# A_N's drop turns under the tail on Metal2 just above the CLK rail. A's
-# pin stops 0.21 um above that turn, and B's and B_N's 0.21 um above the
-# CLK_I lane. No Metal3 or Metal4 of the block lies over a pin's foot, so
-# a router lands its via there.
-set a_n_turn_row 2.835
-set a_pin_foot 3.155
+# Set the foot of B's and B_N's pins
+# They stop 0.21 um above the CLK_I lane. A's and A_N's feet are those of
+# the kit's input pair next to the tail.
 set b_pin_foot 2.87
 
 # Name the network's pitch
@@ -81,41 +58,13 @@ dycml::latch_clock $latch
 # um inside the mirror of A's, where its turn under the tail keeps 0.21 um
 # from the CLK_I lane. Their vias stand upright to clear B's contacts. B
 # drops apart from A and B_N, and B_N lands on the pin tracks beside the
-# strip ends. Each contact's Metal1 ends 0.05 um past the contact, the end
-# enclosure that M1.c1 asks for.
+# strip ends.
 set gate_x [dict create MN4 -1.60 MN1 -1.10 MN5 -0.50 MN6 0.50 MN3 1.10 MN2 1.60]
 set drop_x [dict create MN4 -1.68 MN1 -1.175 MN5 -0.72 MN6 0.54 MN3 1.175 MN2 1.68]
 set via_pad [dict create MN4 horizontal MN1 horizontal MN5 vertical MN6 vertical MN3 horizontal MN2 horizontal]
-set island_bottom [expr {$vss + $rules::supply_rail_width / 2.0 + $rules::metal1_space}]
-set island_top [expr {$gate_row + $rules::contact_size / 2.0 + 0.05}]
-set upright_via_row [expr {$island_bottom + $reach}]
 foreach name $network_names {
-    set x [at [dict get $gate_x $name]]
-    set via_x [at [dict get $drop_x $name]]
-    set pad [dict get $via_pad $name]
-
-    # Stand an upright via on the island's lower edge, which it then fills
-    if {$pad eq "horizontal"} {
-        set via_half $reach
-        set via_y $gate_row
-        set top $island_top
-    } else {
-        set via_half $flank
-        set via_y $upright_via_row
-        set top [expr {$via_y + $reach}]
-    }
-    device::gate_contact [set $name] $x $gate_row
-    set left [expr {min($x - $rules::contact_size / 2.0, $via_x - $via_half)}]
-    set right [expr {max($x + $rules::contact_size / 2.0, $via_x + $via_half)}]
-
-    # Widen an upright via's island toward the via, clear of the network
-    set grow up
-    if {$pad eq "vertical"} {
-        set grow [expr {$via_x > $x ? "right" : "left"}]
-    }
-    draw::area_rect m1 $left $island_bottom $right $top $rules::metal1_area $grow
-    draw::via1 $via_x $via_y $pad vertical
-    dict set drop_x $name $via_x
+    dict set drop_x $name [dycml::gate_drop [set $name] [dict get $gate_x $name] \
+        [dict get $drop_x $name] [dict get $via_pad $name]]
 }
 
 # Join N2 and N1 on two Metal2 lanes over the diffusion
@@ -146,13 +95,7 @@ draw::hwire m2 $upper_lane [expr {$n2_end - 0.34}] $n2_end
 puts "xor2: network drawn"
 
 # Take TAIL down the centre line to Q1's upper row
-# The lower via's Metal2 lies flat, 0.21 um above A_N's turn.
-set tail_x [at 0.0]
-set tail_row [expr {max([device::centre_y [dict get $MQ1 top]], $a_n_turn_row + 2 * $half + $rules::metal2_space)}]
-column_line $MN5 right $gate_row
-draw::via1 $tail_x $gate_row horizontal vertical
-draw::vwire m2 $tail_x $tail_row $gate_row
-draw::via1 $tail_x $tail_row horizontal horizontal
+dycml::tail $MQ1 $MN5 right
 
 # Widen TAIL's column under N1's lane
 # N2's lane passes low over the tail's via; the plate gives N1 the same
@@ -180,17 +123,10 @@ draw::rect m2 [expr {$b_via_x - 0.16}] $b_via_bottom [expr {$b_via_x + 0.145}] [
 # Draw the first input's pins, A on its drop and A_N on the next track
 # A_N's pin stops below B's left via, and A's drop stops above Q1, so
 # that no part of A passes over D.
+# A_N comes from its drop under the tail and A's foot.
 set a_pin_top [expr {$upright_via_row + $reach}]
 set a_n_pin_top [expr {$b_via_bottom - $rules::metal2_space}]
-set a_n_pin_bottom [expr {$a_n_turn_row - $half}]
-pin::differential A 12 $a_pin_foot $a_pin_top input
-pin::differential A_N 11 $a_n_pin_bottom $a_n_pin_top input
-
-# Take A_N from its drop under the tail and A's foot to its pin
-set a_n_drop [dict get $drop_x MN6]
-set a_n_pin [pin::track 11]
-draw::vwire m2 $a_n_drop $a_n_pin_bottom $upright_via_row
-draw::hwire m2 $a_n_turn_row [expr {$a_n_pin - $half}] [expr {$a_n_drop + $half}]
+dycml::tail_pair A $a_pin_top A_N [dict get $drop_x MN6] $a_n_pin_top
 
 # Drop B and B_N to their lanes
 # B takes the high lane on the left and the low lane on the right; B_N

@@ -89,11 +89,12 @@ foreach load $references {
 }
 
 # Turn the lowest swing into each kind of input into a load
-foreach kind {a b} {
+# The kinds are the XOR's A and B pairs and the buffer's A pair.
+foreach {kind pair} {a "the XOR's A pair" b "the XOR's B pair" buf_a "the buffer's A pair"} {
     puts "dycml_inputs: reading inputs_case_$kind"
     set worst [tcl::mathfunc::min {*}[swings [file join $folder inputs_case_$kind.txt]]]
     figure inputs_${kind}_swing $worst
-    figure ${kind}_load_ff [equivalent_load "the [string toupper $kind] pair" $worst $pairs]
+    figure ${kind}_load_ff [equivalent_load $pair $worst $pairs]
 }
 
 # Record the lowest swing into the nets with wire

@@ -49,6 +49,12 @@ xload_b held_high held_low xb xb_n load_b load_b_n clk3 sel vdd vss dycml_xor2_1
 cload_b load_b 0 2f
 cload_b_n load_b_n 0 2f
 
+* case buffer A, the driver into the A pair of a load buffer
+xdrive_buf a a_n b b_n xc xc_n clk1 clk2 sel vdd vss driven_xor
+xload_buf xc xc_n load_c load_c_n clk3 sel vdd vss dycml_buf_1
+cload_c load_c 0 2f
+cload_c_n load_c_n 0 2f
+
 * cases A and B with a 10 um branch of Metal2 on each rail, 0.93 fF by the
 * tech LEF, as when each x_i of the demonstrator has its own key XOR
 xdrive_a_wire a a_n b b_n xaw xaw_n clk1 clk2 sel vdd vss driven_xor
@@ -108,6 +114,7 @@ reset
 tran 10p 101n 0 50p
 wrdata inputs_case_a.txt v(clk2) v(a) v(b) v(xa) v(xa_n)
 wrdata inputs_case_b.txt v(clk2) v(a) v(b) v(xb) v(xb_n)
+wrdata inputs_case_buf_a.txt v(clk2) v(a) v(b) v(xc) v(xc_n)
 wrdata inputs_case_a_wire.txt v(clk2) v(a) v(b) v(xaw) v(xaw_n)
 wrdata inputs_case_b_wire.txt v(clk2) v(a) v(b) v(xbw) v(xbw_n)
 wrdata inputs_case_demo.txt v(clk2) v(a) v(b) v(xd) v(xd_n)

@@ -108,12 +108,13 @@ time. The load of each kind of input is therefore the capacitance that gives
 the same swing as the input itself, driven by a gate at the 0.4 V setting
 (bench ``dycml_xor2_1_inputs``, at ss).
 
-=============  ===========  ===========================================
-Input          Load (fF)    Recorded row
-=============  ===========  ===========================================
-A or A_N       2.13         ``xor2_input_load_a``
-B or B_N       4.67         ``xor2_input_load_b``
-=============  ===========  ===========================================
+=================  ===========  ===========================================
+Input              Load (fF)    Recorded row
+=================  ===========  ===========================================
+XOR A or A_N       2.13         ``xor2_input_load_a``
+XOR B or B_N       4.67         ``xor2_input_load_b``
+buffer A or A_N    2.21         ``buf1_input_load_a``
+=================  ===========  ===========================================
 
 Stated in inputs and wire, the window of dycml_xor2_1 is no input at all
 and 18.8 um to 24.2 um of Metal2, at 0.093 fF per um from the tech LEF.
@@ -166,9 +167,9 @@ falling output.
 
 The buffer is rated like the XOR, for 1.75 fF to 2.25 fF on each of X and
 X_N and CLK edges of 20 ps to 200 ps, and the bench ``dycml_buf_1_window``
-holds both settings in band over that window. The load of its own A pair
-driven by a gate is not measured yet, so its window is not yet stated in
-inputs by kind.
+holds both settings in band over that window. Stated in inputs and wire,
+its window is the XOR's, no input at all and 18.8 um to 24.2 um of Metal2,
+and one buffer input fits in it only with less than 0.4 um of wire.
 
 ===================================  ===============  ===============
 Figure                               tt               ss

@@ -92,6 +92,7 @@ Kind of input      Load (fF)   Source
 =================  ==========  ==============================================
 XOR A or A_N       2.13        row ``xor2_input_load_a`` at ss
 XOR B or B_N       4.67        row ``xor2_input_load_b`` at ss
+buffer A or A_N    2.21        row ``buf1_input_load_a`` at ss
 kit cell input     Liberty     the pin's capacitance in the kit's ss Liberty
 =================  ==========  ==============================================
 

@@ -36,8 +36,9 @@ Bench                      What it runs                                    Figur
                                                                            third level
 ``clkbuf_dyc_4_row``       clkbuf_dyc_4 driving a rail of 16 extracted     CLK edge and delay at the 16th block,
                            dycml_xor2_1 blocks                             skew, charge of each CLK pin
-``dycml_xor2_1_inputs``    a second-level XOR driving the A pair or the    load of an A and of a B input, each as
-                           B pair of a third-level XOR, and driving        the capacitance that gives the same
+``dycml_xor2_1_inputs``    a second-level XOR driving the A pair or the    load of an XOR's A and B inputs and of
+                           B pair of a third-level XOR or the A pair of a  a buffer's A input, each as the
+                           buffer, and driving                             capacitance that gives the same
                            capacitors of 1 fF to 10 fF, all at 50 MHz;     lowest swing at the 0.4 V setting;
                            also one pair with 10 um of Metal2, and the     lowest swing into the nets with wire
                            demonstrator's key-XOR net

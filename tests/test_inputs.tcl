@@ -44,6 +44,7 @@ proc inputs_clean {} {
     }
     dict set swings case_a {0.45 0.45 0.45 0.45}
     dict set swings case_b {0.30 0.30 0.30 0.30}
+    dict set swings case_buf_a {0.44 0.44 0.44 0.44}
     dict set swings case_a_wire {0.40 0.40 0.40 0.40}
     dict set swings case_b_wire {0.27 0.27 0.27 0.27}
     dict set swings case_demo {0.18 0.18 0.18 0.18}
@@ -85,6 +86,8 @@ set a_load [inputs_value $output a_load_ff]
 set b_load [inputs_value $output b_load_ff]
 check "the A load interpolates the inverse swing between 2 fF and 3 fF" {[inputs_near $a_load [inputs_expected 0.45 2 0.46 3 0.42] 0.01]} $a_load
 check "the B load interpolates between 4 fF and 6 fF" {[inputs_near $b_load [inputs_expected 0.30 4 0.36 6 0.28] 0.01]} $b_load
+set buffer_load [inputs_value $output buf_a_load_ff]
+check "the buffer's A load interpolates between 2 fF and 3 fF" {[inputs_near $buffer_load [inputs_expected 0.44 2 0.46 3 0.42] 0.01]} $buffer_load
 check "the swings it used are printed" {[inputs_near [inputs_value $output inputs_a_swing] 0.45] && [inputs_near [inputs_value $output inputs_ref_swing_3f] 0.42]} $output
 inputs_case {case_a {0.42 0.42 0.42 0.42}}
 lassign [inputs_run] code output
@@ -125,6 +128,12 @@ check "references that rise with load fail" {$code != 0 && [string match "*does 
 inputs_case {case_b {0.30 -0.30 0.30 0.30}}
 lassign [inputs_run] code output
 check "a wrong decision into an input fails" {$code != 0 && [string match "*wrong decision*" $output]} $output
+
+# Fail a missing buffer case
+inputs_case
+file delete [file join $inputs_scratch inputs_case_buf_a.txt]
+lassign [inputs_run] code output
+check "a missing buffer case fails" {$code != 0 && [string match "*no waveform file*" $output]} $output
 
 # Record the nets with wire, wrong decisions included
 inputs_case

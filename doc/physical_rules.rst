@@ -48,7 +48,9 @@ Pins
 The differential pins of a DyCML block (A and A_N, B and B_N, X and X_N)
 are vertical Metal2 shapes 0.20 um wide on the tracks x = 0.48 k um. A pin
 is never on the cell edge, and the two rails of a pair are on adjacent
-tracks. Row cells have Metal1 pins, as the kit's cells do.
+tracks. An input pin reaches down to a foot with no Metal3 or Metal4 of
+the block above it, where a router lands its via. Row cells have Metal1
+pins, as the kit's cells do.
 
 Wells, implants and ties
 ------------------------

@@ -188,7 +188,7 @@ Fault                        What the patch does                     Must fail
 ``xor_rails_swapped``        swaps A and A_N on the first input in   logic
                              the schematic and the layout
 ``c1_contact_removed``       deletes the via that joins C1a to D     lvs, and the row
-                                                                     ``xor2_swing_0v4``
+                             in the shared C1 bank procedure         ``xor2_swing_0v4``
 ``q1_width_past_tolerance``  sets Q1's width to 1.015 um in the      lvs
                              layout, against 1.00 um
 ===========================  ======================================  ========================

@@ -237,7 +237,7 @@ measured figures through it.
        and ones that shrink the spread of the swing, and the routed block
        comes first with its misses listed.
      - ``study/load_window.tcl`` compares 28 variants of the extracted XOR
-       in ``doc/load_window.rst``, and none reaches one B input plus 10 um
+       in the Load-window study, and none reaches one B input plus 10 um
        of Metal2. Its chosen clamp reaches one A input, and its review
        (V1 to V6 below) keeps it from being drawn as it is. The routed
        block and its check are built (see R11 and R14). *Open.*
@@ -274,12 +274,12 @@ measured figures through it.
 Review of the load-window change
 --------------------------------
 
-The change chosen by the load-window study, clamp_3 in
-``doc/load_window.rst``, was reviewed once against the requirements and
-the revised plan. The review reran the study's runner for clamp_3, which
-reproduced every figure of the plan, and worked the cases below in
-ngspice on the study's decks. Its decks and logs were scratch runs and
-are not kept in the project, so the figures here are the review's own.
+The change chosen by the Load-window study, clamp_3, was reviewed once
+against the requirements and the revised plan. The review reran the
+study's runner for clamp_3, which reproduced every figure of the plan, and
+worked the cases below in ngspice on the study's decks. Its decks and
+logs were scratch runs and are not kept in the project, so the figures
+here are the review's own.
 
 .. list-table::
    :header-rows: 1
@@ -330,7 +330,7 @@ are not kept in the project, so the figures here are the review's own.
      - medium
      - State the window as nominal, with 50 ps edges and no mismatch, or
        restate it once V1 is fixed.
-     - ``doc/load_window.rst`` states the window as nominal. *Open.*
+     - The Load-window study states the window as nominal. *Open.*
    * - V5
      - At the 0.8 V setting the switched-off clamp leaks at most 7 nA,
        but the node between each switch and follower hands 0.26 fC to

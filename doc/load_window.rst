@@ -10,7 +10,7 @@ and shows how far it falls short of the window that the kit asks for.
 All three rounds ran on the first drawing of the XOR, with C1a at 0.44 um
 and input loads of 2.38 fF for A and 4.61 fF for B at ss. The cell has since
 been redrawn for pin access, with C1a at 0.39 um and input loads of 2.13 fF
-and 4.67 fF (doc/dycml_gates.rst), and the study has not been run again on
+and 4.67 fF (DyCML gates, section Ratings), and the study has not been run again on
 that drawing.
 
 Running the study
@@ -211,8 +211,8 @@ Review
 One review of clamp_3 against the requirements found that the clamp level
 sits too near the band's low end to survive the 30 mismatch samples, that
 200 ps CLK edges end the window short of one A input, and that the
-demonstrator's key-XOR net misses both bands. Its findings, V1 to V6, are in
-``doc/design_review.rst``. clamp_3 is therefore not drawn as it is. The
+demonstrator's key-XOR net misses both bands. Its findings, V1 to V6, are on
+the Design review page. clamp_3 is therefore not drawn as it is. The
 next round re-centres and re-sizes the follower and adds mismatch samples
 and the 20 ps and 200 ps edges to the study's window search.
 

@@ -68,7 +68,7 @@ Routing and sign-off
 
 Detailed routing ends with no violation. Each input pin of the XOR reaches
 down to a foot that no Metal3 or Metal4 of the cell covers, so the router
-lands a via there (doc/dycml_gates.rst, Layout). Before that redraw the
+lands a via there (DyCML gates, section Layout). Before that redraw the
 router found no access point on A, and reached B and B_N only with shorts.
 
 signoff/dycml.toml names the block's database and GDS under ``[routed]``,

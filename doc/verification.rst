@@ -97,7 +97,7 @@ Routed block
 ------------
 
 CI routes ``dycml_block`` from source in every run with ``make block``
-(doc/routed_blocks.rst). signoff's routed check then runs the kit's KLayout
+(Routed blocks). signoff's routed check then runs the kit's KLayout
 DRC and LVS on its GDS and checks that it uses the cells as drawn. After the
 sign-off, ``make load-window`` judges each of its 16 DyCML nets against the
 XOR's window and each pair against 0.4 fF, and ``make lvs-klayout`` runs the

@@ -7,11 +7,12 @@ edits, so every figure here is that of the schematic with the extracted
 parasitics added, not of a redrawn cell. The study picks one change to draw
 and shows how far it falls short of the window that the kit asks for.
 
-All three rounds ran on the first drawing of the XOR, with C1a at 0.44 um
-and input loads of 2.38 fF for A and 4.61 fF for B at ss. The cell has since
-been redrawn for pin access, with C1a at 0.39 um and input loads of 2.13 fF
-and 4.67 fF (DyCML gates, section Ratings), and the study has not been run again on
-that drawing.
+The first three rounds ran on the first drawing of the XOR, with C1a at
+0.44 um and input loads of 2.38 fF for A and 4.61 fF for B at ss. The cell
+has since been redrawn for pin access, with C1a at 0.39 um and input loads
+of 2.13 fF and 4.67 fF (DyCML gates, section Ratings). The fourth round runs
+on that drawing, and so does the runner as it stands. The first three
+rounds have not been run again on it.
 
 Running the study
 -----------------
@@ -40,7 +41,12 @@ How a candidate is built
 
 ``study/candidates.tcl`` lists the candidates. Each one is a list of edits
 to the extracted subcircuit. An edit resizes a device, adds a device line or
-moves one terminal of a device to a new node. The runner writes the edited
+moves one terminal of a device to a new node. A candidate names an extracted
+device by its role, such as ``@q1`` or ``@c1a``, which the list defines by the
+device's gate node and the two nodes of its channel. Magic numbers the
+extracted devices afresh with every drawing, so a name such as ``X6`` would
+point at another device after a redraw. A role that matches no device, or
+more than one, stops the runner. The runner writes the edited
 subcircuit under a new name and leaves every extracted capacitor in place.
 Added devices have no parasitics of their own. A resized device keeps its
 extracted diffusion areas and perimeters, because Magic puts the whole
@@ -72,8 +78,9 @@ The energy is the mean over three cycles of the charge that the candidate
 draws from its own supply, times the supply, at tt and 100 MHz into 2 fF. The
 90% evaluation time is the slowest one at ss and 100 MHz over the window at
 both settings, or at 2 fF when there is no window. The specification allows
-2.2 ns. The loads of the inputs are those of the input bench at ss, 2.38 fF
-for an A input and 4.61 fF for a B input, with Metal2 at 0.093 fF per um.
+2.2 ns. The loads of the inputs are those of the input bench at ss, with
+Metal2 at 0.093 fF per um. The first three rounds state their heavy ends with
+the first drawing's loads, 2.38 fF for an A input and 4.61 fF for a B input.
 
 Mismatch is left out. Every figure is a nominal run at its corner.
 
@@ -449,3 +456,118 @@ DyCML gate only below 100 MHz, which is why ``dycml_xor2_1_inputs`` runs at
 whose own inputs swing fully. The plan's rule asks for both at once, and
 the window might be stated for each level and rate instead. That choice
 belongs to the plan and is not made here.
+
+Fourth round
+------------
+
+The fourth round asks whether a stop that acts at a level can hold the
+swing over the whole load range that the kit asks for, about 2 fF to 5.6 fF.
+It runs on the drawing with pin access, with 50 ps CLK edges and no
+mismatch samples. Every load of the grid is run at the 0.4 V setting, past
+the end of any window, so that the swing can be read at the heavy end too.
+
+::
+
+    tclsh study/load_window.tcl -jobs 6 -runs build/study4 -only baseline,surplus_1,cut_1,cut_2,cut_3 -sweep -loads "1.75 2 2.5 3 4 5 5.6"
+    tclsh study/load_window.tcl -jobs 7 -runs build/study4_lift -only lift_1,lift_2,lift_3 -sweep -loads "1.75 2 2.5 3 4 5 5.6"
+
+The first made 160 ngspice runs in 289 s of wall time and 1523 s of user
+CPU time, the second 96 runs in 241 s and 1158 s (plus 18 s and 16 s of
+system time, as reported by GNU time). ``-sweep`` runs the nominal cases of
+every load on the grid and takes no samples.
+
+New candidates
+~~~~~~~~~~~~~~
+
+==========  ==================================================================
+Family      Change
+==========  ==================================================================
+surplus     C1a of 1.5 um by 1 um, so that D stays low and the charge no
+            longer ends the fall.
+cut         A cut-off sensed at a level. Two PMOS with their gates on X and
+            X_N charge a sense node, which is reset while CLK is low. An NMOS
+            on the sense node discharges the gate of a switch in series with
+            Q1. A long NMOS with its gate on VDD limits the tail current, so
+            that the fall is slow enough for the sense to act. C1a is that of
+            surplus_1.
+lift        The cut-off above with the sense PMOS sources on a node that is
+            precharged to VDD and lifted by a PMOS capacitor from clk_i as the
+            gate evaluates, so that the sense conducts after a smaller fall.
+==========  ==================================================================
+
+Results
+~~~~~~~
+
+The table gives the lowest and highest 0.4 V swing in volts over the seven
+loads from 1.75 fF to 5.6 fF at each corner and rate, and the ratio of the
+highest swing to the lowest over all of them. The band's ratio is 1.35.
+
+==========  =============  =============  =============  =============  =====
+Candidate   tt 100MHz      tt 10MHz       ss 100MHz      ss 10MHz       Ratio
+==========  =============  =============  =============  =============  =====
+baseline    0.256 - 0.465  0.347 - 0.456  0.206 - 0.392  0.318 - 0.417  2.26
+surplus_1   0.718 - 0.743  0.625 - 0.633  0.642 - 0.675  0.549 - 0.557  1.35
+cut_1       0.600 - 0.646  0.574 - 0.592  0.441 - 0.585  0.500 - 0.511  1.46
+cut_2       0.576 - 0.614  0.556 - 0.578  0.373 - 0.560  0.488 - 0.502  1.65
+cut_3       0.604 - 0.649  0.577 - 0.593  0.441 - 0.593  0.501 - 0.512  1.47
+lift_1      0.540 - 0.618  0.526 - 0.580  0.462 - 0.559  0.466 - 0.503  1.34
+lift_2      0.502 - 0.588  0.488 - 0.561  0.426 - 0.531  0.436 - 0.491  1.38
+lift_3      0.464 - 0.559  0.452 - 0.539  0.389 - 0.505  0.405 - 0.476  1.44
+==========  =============  =============  =============  =============  =====
+
+The area is added to the cell, in um2, as in the first round. E is the
+energy per cycle in fJ at tt, 100 MHz and 2 fF, t90 the 90% evaluation time
+at ss and 100 MHz in ns, at 2 fF since no candidate has a window. The last
+column is the range of the 0.8 V swing at 2 fF over both corners and rates,
+against the band of 0.68 V to 0.92 V.
+
+==========  ==========  ========  ========  ========  =============
+Candidate   Added, um2  E 0.4 V   E 0.8 V   t90 ss    0.8 V, 2 fF
+==========  ==========  ========  ========  ========  =============
+baseline    0.00        20.31     27.59     2.046     0.757 - 0.851
+surplus_1   2.20        30.11     29.31     0.566     0.850 - 0.977
+cut_1       5.79        34.02     30.26     2.082     0.676 - 0.980
+cut_2       6.24        33.04     28.17     2.202     0.586 - 0.994
+cut_3       6.20        36.51     30.25     2.084     0.675 - 0.980
+lift_1      8.55        38.64     33.85     2.032     0.732 - 0.971
+lift_2      8.65        39.59     34.24     2.038     0.731 - 0.971
+lift_3      8.75        40.61     34.62     2.081     0.733 - 0.971
+==========  ==========  ========  ========  ========  =============
+
+On the drawing with pin access the baseline's window is 2.00 fF alone. At
+1.75 fF its highest swing at tt and 100 MHz is 0.465 V, and at 2.5 fF its
+lowest at ss and 100 MHz is 0.317 V. At 5.6 fF it falls to 0.206 V.
+
+* A stop at a level removes most of the load. surplus_1 moves by less than
+  0.04 V from 1.75 fF to 5.6 fF at each corner and rate, and cut_1 by less
+  than 0.05 V everywhere except at ss and 100 MHz. surplus_1's swing sits
+  far above the band, and it still moves by about 0.1 V between 100 MHz
+  and 10 MHz at each corner, so its stop creeps.
+* The sensed cut-off sets the level at the fall that the sense PMOS needs,
+  about 0.5 V of gate drive, plus the fall during the delay of the sense,
+  the cut and the tail. A lighter load falls faster and overshoots more,
+  which gives cut_1 0.646 V at 1.75 fF against 0.600 V at 5.6 fF at tt and
+  100 MHz.
+* At ss and 100 MHz the heavy loads are still falling when the clock falls,
+  as in the baseline, so the cut family spreads most there. cut_2's longer
+  limiter makes this worse.
+* Lifting the sense sources, with a shorter limiter and a wider discharge
+  NMOS than cut_1's, lowers the highest swing at tt from 0.646 V to
+  0.559 V in lift_3. The spread over load and corner stays, 1.34 to 1.44,
+  so no lift variant lands inside the band. lift_3 comes nearest, 0.389 V
+  to 0.559 V.
+* The larger C1a puts the 0.8 V setting out of band, up to 0.98 V at tt,
+  because C1a and C1b then share more charge with the output. A design
+  with a stop would need C1b switched off at the 0.4 V setting or the
+  stop used at both settings.
+* Every stop costs energy, 30 fJ to 41 fJ at the 0.4 V setting against
+  20.3 fJ, and no run here separates the cost of the larger swing from
+  that of the sense and the cut.
+
+No candidate of this round holds a window. Each ratio above is a nominal
+figure at 50 ps edges, before mismatch and the 20 ps and 200 ps edges, which
+widened every spread of the second and third rounds. A window from 2 fF to
+one B input plus 10 um of Metal2 needs the stop's level within the band at
+both ends and both corners, and the delay of the sense, not its level, is
+what these variants leave load-dependent.
+

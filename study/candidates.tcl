@@ -1,15 +1,27 @@
 # Load-window study candidates
 
 # Each candidate is the extracted dycml_xor2_1 with named edits. size sets
-# w or l of an extracted device, add puts in a device line, and connect moves
-# one terminal (d, g, s or b) of a device to another node. Q1 is X10, C1a is
-# X6, the A pair X8 and X16, the B pair X4, X11, X18 and X19.
+# w or l of an extracted device, add puts in a device line, connect moves
+# one terminal (d, g, s or b) of a device to another node, and move shifts
+# the channel terminal that sits on one node to another. A device is named
+# by its role, @ and a name from the list below, because Magic numbers the
+# extracted devices afresh with every drawing.
+
+# Name the devices by gate and channel nodes
+study::role q1 clk_i {tail d}
+study::role c1a VDD {d d}
+study::role a A {tail n1}
+study::role a_n A_N {tail n2}
+study::role b_x B {n1 X}
+study::role b_x_n B {n2 X_N}
+study::role b_n_x B_N {n2 X}
+study::role b_n_x_n B_N {n1 X_N}
 
 # Name the device lines used below
 set nmos sg13_lv_nmos
 set pmos sg13_lv_pmos
-set network {X4 X8 X11 X16 X18 X19}
-set upper {X4 X11 X18 X19}
+set network {@a @a_n @b_x @b_x_n @b_n_x @b_n_x_n}
+set upper {@b_x @b_x_n @b_n_x @b_n_x_n}
 
 # Baseline
 study::candidate baseline baseline "as drawn" {}
@@ -30,7 +42,7 @@ foreach {name follower_width c1a_length} {
         [list add "XCPY clamp_y SEL VDD VDD $pmos w=0.6u l=0.13u"] \
         [list add "XCX clamp_x VDD X VSS $nmos w=$follower_width l=0.13u"] \
         [list add "XCY clamp_y VDD X_N VSS $nmos w=$follower_width l=0.13u"] \
-        [list size X6 l $c1a_length]]
+        [list size @c1a l $c1a_length]]
 }
 
 # Clamp with stronger steering: the followers above with wider network
@@ -45,7 +57,7 @@ foreach {name follower_width network_width c1a_length} {
         [list add "XCPY clamp_y SEL VDD VDD $pmos w=0.6u l=0.13u"] \
         [list add "XCX clamp_x VDD X VSS $nmos w=$follower_width l=0.13u"] \
         [list add "XCY clamp_y VDD X_N VSS $nmos w=$follower_width l=0.13u"] \
-        [list size X6 l $c1a_length]]
+        [list size @c1a l $c1a_length]]
     foreach device $network {
         lappend edits [list size $device w $network_width]
     }
@@ -64,7 +76,7 @@ foreach {name sense_width pull_length c1a_length inverter_p inverter_n} {
     sense_5 0.3u 8u 0.39u {w=0.15u l=1u} {w=0.5u l=0.13u}
 } {
     study::candidate sense $name "sense PMOS w=$sense_width, pull-down l=$pull_length, inverter P $inverter_p N $inverter_n, C1a l=$c1a_length" [list \
-        [list connect X10 d stop] \
+        [list move @q1 tail stop] \
         [list add "XSS tail sense_n stop VSS $nmos w=2u l=0.13u"] \
         [list add "XSB tail SEL stop VSS $nmos w=0.5u l=0.13u"] \
         [list add "XNP1 sense X VDD VDD $pmos w=$sense_width l=0.13u"] \
@@ -72,7 +84,7 @@ foreach {name sense_width pull_length c1a_length inverter_p inverter_n} {
         [list add "XNN sense VDD VSS VSS $nmos w=0.15u l=$pull_length"] \
         [list add "XIP sense_n sense VDD VDD $pmos $inverter_p"] \
         [list add "XIN sense_n sense VSS VSS $nmos $inverter_n"] \
-        [list size X6 l $c1a_length]]
+        [list size @c1a l $c1a_length]]
 }
 
 # Stronger steering: shorter or wider network devices, Q1 and C1a with them
@@ -81,21 +93,21 @@ foreach device $network {
     lappend edits [list size $device l 0.13u]
 }
 study::candidate steer steer_1 "network l=0.13u" $edits
-study::candidate steer steer_2 "network l=0.13u, Q1 w=1.5u" [list {*}$edits {size X10 w 1.5u}]
+study::candidate steer steer_2 "network l=0.13u, Q1 w=1.5u" [list {*}$edits {size @q1 w 1.5u}]
 set edits {}
 foreach device $network {
     lappend edits [list size $device w 0.8u]
 }
 study::candidate steer steer_3 "network w=0.8u" $edits
-study::candidate steer steer_4 "network w=0.8u, C1a l=0.2u" [list {*}$edits {size X6 l 0.2u}]
-study::candidate steer steer_7 "network w=0.8u, C1a l=0.17u" [list {*}$edits {size X6 l 0.17u}]
+study::candidate steer steer_4 "network w=0.8u, C1a l=0.2u" [list {*}$edits {size @c1a l 0.2u}]
+study::candidate steer steer_7 "network w=0.8u, C1a l=0.17u" [list {*}$edits {size @c1a l 0.17u}]
 set edits {}
 foreach device $network {
     lappend edits [list size $device w 1.2u]
 }
-study::candidate steer steer_8 "network w=1.2u, C1a l=0.2u" [list {*}$edits {size X6 l 0.2u}]
-study::candidate steer steer_5 "Q1 w=2u, C1a l=0.2u" {{size X10 w 2u} {size X6 l 0.2u}}
-study::candidate steer steer_6 "Q1 w=2u, C1a l=0.39u" {{size X10 w 2u} {size X6 l 0.39u}}
+study::candidate steer steer_8 "network w=1.2u, C1a l=0.2u" [list {*}$edits {size @c1a l 0.2u}]
+study::candidate steer steer_5 "Q1 w=2u, C1a l=0.2u" {{size @q1 w 2u} {size @c1a l 0.2u}}
+study::candidate steer steer_6 "Q1 w=2u, C1a l=0.39u" {{size @q1 w 2u} {size @c1a l 0.39u}}
 
 # Larger fixed output capacitance: an NMOS gate on each of X and X_N, C1a scaled
 foreach {name width length c1a_length} {
@@ -106,7 +118,7 @@ foreach {name width length c1a_length} {
     study::candidate fixed $name "output capacitors $width x $length, C1a l=$c1a_length" [list \
         [list add "XFX VSS X VSS VSS $nmos w=$width l=$length"] \
         [list add "XFY VSS X_N VSS VSS $nmos w=$width l=$length"] \
-        [list size X6 l $c1a_length]]
+        [list size @c1a l $c1a_length]]
 }
 
 # Lighter upper-level inputs: shorter and narrower B devices
@@ -140,7 +152,7 @@ foreach {name follower_width follower_length c1a_length} {
         [list add "XCPY clamp_y SEL VDD VDD $pmos w=0.6u l=0.13u"] \
         [list add "XCX clamp_x VDD X VSS $nmos w=$follower_width l=$follower_length"] \
         [list add "XCY clamp_y VDD X_N VSS $nmos w=$follower_width l=$follower_length"] \
-        [list size X6 l $c1a_length]]
+        [list size @c1a l $c1a_length]]
 }
 
 # Second round: two followers in series on each output, both gates on VDD
@@ -155,7 +167,7 @@ foreach {name follower_width follower_length c1a_length} {
         [list add "XCY2 clamp_y VDD stack_y VSS $nmos w=$follower_width l=$follower_length"] \
         [list add "XCX stack_x VDD X VSS $nmos w=$follower_width l=$follower_length"] \
         [list add "XCY stack_y VDD X_N VSS $nmos w=$follower_width l=$follower_length"] \
-        [list size X6 l $c1a_length]]
+        [list size @c1a l $c1a_length]]
 }
 
 # Second round: the followers' gates on a level a little below VDD, set by
@@ -187,7 +199,7 @@ foreach {name follower_width follower_length pull_up pull_down} {
         [list add "XCPY clamp_y SEL VDD VDD $pmos w=0.6u l=0.13u"] \
         [list add "XCX clamp_x bias X VSS $nmos w=$follower_width l=$follower_length"] \
         [list add "XCY clamp_y bias X_N VSS $nmos w=$follower_width l=$follower_length"] \
-        [list size X6 l 0.26u]]
+        [list size @c1a l 0.26u]]
 }
 
 # Second round: thick-oxide followers, whose higher threshold lets a long
@@ -202,5 +214,57 @@ foreach {name follower_width follower_length} {
         [list add "XCPY clamp_y SEL VDD VDD $pmos w=0.6u l=0.13u"] \
         [list add "XCX clamp_x VDD X VSS sg13_hv_nmos w=$follower_width l=$follower_length"] \
         [list add "XCY clamp_y VDD X_N VSS sg13_hv_nmos w=$follower_width l=$follower_length"] \
-        [list size X6 l 0.26u]]
+        [list size @c1a l 0.26u]]
+}
+
+# Fourth round: a larger C1a alone, so that D stays low and the charge no
+# longer ends the fall
+study::candidate surplus surplus_1 "C1a w=1.5u l=1u" {{size @c1a w 1.5u l 1u}}
+
+# Fourth round: a cut-off sensed at a level. Two PMOS with their gates on X
+# and X_N charge the sense node, which is reset while CLK is low, and an
+# NMOS on it discharges the gate of a switch in series with Q1. A long NMOS
+# with its gate on VDD limits the tail current, so that the fall is slow
+# enough for the sense to act. C1a is large, so that D stays low.
+foreach {name limiter discharge} {
+    cut_1 {w=0.15u l=3u} {w=0.5u l=0.13u}
+    cut_2 {w=0.15u l=6u} {w=0.5u l=0.13u}
+    cut_3 {w=0.15u l=3u} {w=1u l=0.13u}
+} {
+    study::candidate cut $name "tail limiter $limiter, discharge NMOS $discharge, C1a w=1.5u l=1u" [list \
+        [list add "XSP1 sense X sense_p VDD $pmos w=1u l=0.13u"] \
+        [list add "XSP2 sense X_N sense_p VDD $pmos w=1u l=0.13u"] \
+        [list add "XSW sense_p SEL VDD VDD $pmos w=0.5u l=0.13u"] \
+        [list add "XSR sense clk_n VSS VSS $nmos w=0.15u l=0.13u"] \
+        [list add "XGP cut clk_i VDD VDD $pmos w=0.3u l=0.13u"] \
+        [list add "XGN cut sense VSS VSS $nmos $discharge"] \
+        [list add "XCS tail_cut cut tail_limit VSS $nmos w=0.3u l=0.13u"] \
+        [list add "XCL tail_limit VDD d VSS $nmos $limiter"] \
+        [list move @q1 d tail_cut] \
+        [list size @c1a w 1.5u l 1u]]
+}
+
+# Fourth round: the cut-off above with the sense PMOS sources on a node that
+# is precharged to VDD and lifted by a PMOS capacitor from clk_i as the gate
+# evaluates, so that the sense conducts after a smaller fall. An NMOS
+# capacitor holds the lifted node. The tail limiter is shorter than in cut_1.
+foreach {name lift_length} {
+    lift_1 0.3u
+    lift_2 0.4u
+    lift_3 0.5u
+} {
+    study::candidate lift $name "lift capacitor w=1u l=$lift_length, tail limiter w=0.15u l=2u, discharge NMOS w=1u, C1a w=1.5u l=1u" [list \
+        [list add "XSP1 sense X lift VDD $pmos w=1u l=0.13u"] \
+        [list add "XSP2 sense X_N lift VDD $pmos w=1u l=0.13u"] \
+        [list add "XLP lift clk_i sense_p VDD $pmos w=0.3u l=0.13u"] \
+        [list add "XSW sense_p SEL VDD VDD $pmos w=0.5u l=0.13u"] \
+        [list add "XLC lift clk_i lift VDD $pmos w=1u l=$lift_length"] \
+        [list add "XLH VSS lift VSS VSS $nmos w=1u l=0.6u"] \
+        [list add "XSR sense clk_n VSS VSS $nmos w=0.15u l=0.13u"] \
+        [list add "XGP cut clk_i VDD VDD $pmos w=0.3u l=0.13u"] \
+        [list add "XGN cut sense VSS VSS $nmos w=1u l=0.13u"] \
+        [list add "XCS tail_cut cut tail_limit VSS $nmos w=0.3u l=0.13u"] \
+        [list add "XCL tail_limit VDD d VSS $nmos w=0.15u l=2u"] \
+        [list move @q1 d tail_cut] \
+        [list size @c1a w 1.5u l 1u]]
 }

@@ -222,8 +222,49 @@ namespace eval study {
         return [list $header $devices $others]
     }
 
-    # Find a device's words by its name
+    # Devices named by their role, as gate node and channel nodes
+    variable roles [dict create]
+
+    # Name a device by its gate node and the two nodes of its channel
+    # Magic numbers the extracted devices afresh with every drawing, so a
+    # candidate names a device by role, which stays with the circuit.
+    proc role {name gate channel} {
+        variable roles
+        if {[llength $channel] != 2} {
+            error "role $name needs two channel nodes, not '$channel'"
+        }
+        dict set roles $name [list $gate $channel]
+    }
+
+    # Find a device's words by its name, or by @role
     proc find_device {devices name} {
+        variable roles
+        if {[string index $name 0] eq "@"} {
+            set role [string range $name 1 end]
+            if {![dict exists $roles $role]} {
+                error "no role $role"
+            }
+            lassign [dict get $roles $role] gate channel
+            set channel [lsort [string tolower $channel]]
+            set found {}
+            set index 0
+            foreach words $devices {
+                lassign $words - drain device_gate source
+                if {[string equal -nocase $device_gate $gate]
+                        && [lsort [string tolower [list $drain $source]]] eq $channel} {
+                    lappend found $index
+                }
+                incr index
+            }
+            if {[llength $found] == 0} {
+                error "role $role matches no device"
+            }
+            if {[llength $found] > 1} {
+                set names [lmap index $found {lindex $devices $index 0}]
+                error "role $role matches [llength $found] devices: [join $names {, }]"
+            }
+            return [lindex $found 0]
+        }
         set index 0
         foreach words $devices {
             if {[string equal -nocase [lindex $words 0] $name]} {
@@ -314,6 +355,22 @@ namespace eval study {
                     }
                     set index [find_device $devices $device]
                     lset devices $index [expr {$position + 1}] $node
+                }
+                move {
+                    # Move the channel terminal that sits on one node
+                    lassign $edit - device old_node new_node
+                    set index [find_device $devices $device]
+                    set words [lindex $devices $index]
+                    set positions {}
+                    foreach position {1 3} {
+                        if {[string equal -nocase [lindex $words $position] $old_node]} {
+                            lappend positions $position
+                        }
+                    }
+                    if {[llength $positions] != 1} {
+                        error "device [lindex $words 0] has [llength $positions] channel terminals on $old_node, not one"
+                    }
+                    lset devices $index [lindex $positions 0] $new_node
                 }
                 default {
                     error "unknown edit '$operation'"
@@ -488,9 +545,10 @@ namespace eval study {
     }
 
     # Loads of a gate-driven input of each kind at ss, and Metal2 wire
-    # These are the first drawing's loads, which the study's three rounds
-    # were run with.
-    variable input_loads [dict create A 2.38 B 4.61]
+    # These are the loads of the drawing with pin access (rows
+    # xor2_input_load_a and xor2_input_load_b). The first three rounds ran
+    # on the first drawing, with 2.38 fF and 4.61 fF.
+    variable input_loads [dict create A 2.13 B 4.67]
     variable wire_per_um 0.093
 
     # State a load in fF as inputs by kind plus Metal2 wire

@@ -16,6 +16,8 @@ proc fail {message} {
 # load grid in fF, -runs FOLDER moves the run folders from build/study.
 # -edges "20 50 200" sets the CLK edges in ps, -samples N adds N mismatch
 # samples a case, -sample_corners and -sample_edges pick where they run.
+# -sweep runs the nominal cases of every load of the grid at the 0.4 V
+# setting, past the ends of the window too.
 set jobs [char::cores]
 if {[info exists env(STUDY_JOBS)]} {
     set jobs $env(STUDY_JOBS)
@@ -28,6 +30,7 @@ set edges {50}
 set samples 0
 set sample_corners {tt ss}
 set sample_edges {}
+set sweep 0
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set word [lindex $argv $i]
     switch -- $word {
@@ -48,6 +51,9 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
                 -sample_corners {set sample_corners $value}
                 -sample_edges {set sample_edges $value}
             }
+        }
+        -sweep {
+            set sweep 1
         }
         default {
             fail "unknown argument $word"
@@ -86,6 +92,9 @@ foreach corner $sample_corners {
     if {$corner ni {tt ss}} {
         fail "sample corner '$corner' is not tt or ss"
     }
+}
+if {$sweep && $samples > 0} {
+    fail "-sweep runs nominal cases only and takes no samples"
 }
 
 # Check the load grid, which must hold the 2 fF anchor
@@ -313,6 +322,21 @@ while 1 {
         break
     }
     run_all $list
+}
+
+# Run the rest of the grid with -sweep, nominal cases only
+if {$sweep} {
+    set list {}
+    foreach name $names {
+        foreach load $loads {
+            if {[dict size [case_swings $name 0v4 $load]] == 0} {
+                lappend list {*}[queue_point $name 0v4 $load 0]
+            }
+        }
+    }
+    if {[llength $list] > 0} {
+        run_all $list
+    }
 }
 
 # Check the 0.8 V setting at the anchor and the ends, moving an end in when it misses

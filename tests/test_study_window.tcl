@@ -124,6 +124,35 @@ check "an unknown terminal fails" {[catch {study::edit_netlist $text study_cell 
 check "a duplicate device fails" {[catch {study::edit_netlist $text study_cell edited {{add "X1 a b c d sg13_lv_nmos w=1u l=1u"}}}]}
 check "a missing subcircuit fails" {[catch {study::edit_netlist $text other edited {}}]}
 
+# Devices named by role
+puts "study: devices by role"
+set saved_roles $study::roles
+study::role pull_down A {VSS Y}
+study::role pull_up A {Y VDD}
+study::role absent A {Y tail}
+lassign [study::edit_netlist $text study_cell edited {{size @pull_down w 0.6u} {size @pull_up l 0.26u}}] subckt
+check "a role finds its device with the channel in either order" {[string match "*X1 Y A VSS VSS sg13_lv_nmos * w=0.6u l=0.26u*" $subckt] && [string match "*X0 Y A VDD VDD sg13_lv_pmos * w=0.5u l=0.26u*" $subckt]} $subckt
+set code [catch {study::edit_netlist $text study_cell edited {{size @absent w 1u}}} message]
+check "a role that matches no device fails" {$code != 0 && [string match "*matches no device*" $message]} $message
+set code [catch {study::edit_netlist $text study_cell edited {{size @unknown w 1u}}} message]
+check "an unknown role fails" {$code != 0 && [string match "*no role unknown*" $message]} $message
+set twice [string map {"C0 Y VSS" "X2 VSS A Y VSS sg13_lv_nmos w=0.3u l=0.26u\nC0 Y VSS"} $text]
+set code [catch {study::edit_netlist $twice study_cell edited {{size @pull_down w 1u}}} message]
+check "a role that matches two devices fails" {$code != 0 && [string match "*matches 2 devices: X1, X2*" $message]} $message
+check "a role with one channel node fails" {[catch {study::role broken A {Y}}]}
+
+# Channel terminal moved by node
+lassign [study::edit_netlist $text study_cell edited {{move @pull_down VSS tail}}] subckt
+check "a move shifts the terminal on the named node" {[string match "*X1 Y A tail VSS sg13_lv_nmos*" $subckt]} $subckt
+lassign [study::edit_netlist $text study_cell edited {{move X1 Y out}}] subckt
+check "a move shifts a drain as well as a source" {[string match "*X1 out A VSS VSS sg13_lv_nmos*" $subckt]} $subckt
+set code [catch {study::edit_netlist $text study_cell edited {{move X1 tail out}}} message]
+check "a move from a node the device lacks fails" {$code != 0 && [string match "*0 channel terminals on tail*" $message]} $message
+set shorted [string map {"X1 Y A VSS VSS" "X1 Y A Y VSS"} $text]
+set code [catch {study::edit_netlist $shorted study_cell edited {{move X1 Y out}}} message]
+check "a move from a node on both channel terminals fails" {$code != 0 && [string match "*2 channel terminals on Y*" $message]} $message
+set study::roles $saved_roles
+
 # Runner stops on a missing netlist, a wrong kit and a garbled netlist
 puts "study: runner stops"
 lassign [study_exec tclsh [file join study load_window.tcl] -netlist [file join $study_scratch none.spice] -runs $study_scratch/runs] code output
@@ -137,13 +166,17 @@ lassign [study_exec tclsh [file join study load_window.tcl] -netlist [file join 
 check "a netlist without the XOR stops the runner" {$code != 0 && [string match "*no subcircuit dycml_xor2_1*" $output]} $output
 lassign [study_exec tclsh [file join study load_window.tcl] -loads {1 3} -runs $study_scratch/runs] code output
 check "a grid without the 2 fF anchor stops the runner" {$code != 0 && [string match "*must hold 2.00 fF*" $output]} $output
+lassign [study_exec tclsh [file join study load_window.tcl] -sweep -samples 2 -runs $study_scratch/runs] code output
+check "a sweep with samples stops the runner" {$code != 0 && [string match "*takes no samples*" $output]} $output
 
 # Loads stated as inputs by kind plus wire
 puts "study: loads as inputs"
-set ways [study::as_inputs 5.54]
-check "5.54 fF holds 2 A + 8 um or 1 B + 10 um" {$ways eq {{2 0 8} {0 1 10}}} $ways
-set ways [study::as_inputs 2.37]
-check "2.37 fF is just short of one A input" {$ways eq {{0 0 25}}} $ways
-set ways [study::as_inputs 2.38]
-check "2.38 fF is one A input" {$ways eq {{1 0 0}}} $ways
+set ways [study::as_inputs 5.60]
+check "5.60 fF holds 2 A + 14 um or 1 B + 10 um" {$ways eq {{2 0 14} {0 1 10}}} $ways
+set ways [study::as_inputs 5.59]
+check "5.59 fF is just short of 1 B + 10 um" {$ways eq {{2 0 14} {0 1 9}}} $ways
+set ways [study::as_inputs 2.12]
+check "2.12 fF is just short of one A input" {$ways eq {{0 0 22}}} $ways
+set ways [study::as_inputs 2.13]
+check "2.13 fF is one A input" {$ways eq {{1 0 0}}} $ways
 check "a garbled load fails" {[catch {study::as_inputs 2f}]}

@@ -564,6 +564,16 @@ lowest at ss and 100 MHz is 0.317 V. At 5.6 fF it falls to 0.206 V.
   20.3 fJ, and no run here separates the cost of the larger swing from
   that of the sense and the cut.
 
+A copy of the runner's deck for lift_3 at tt, 100 MHz and 2 fF
+(``build/study4_lift/lift_3/0v4_tt_100mhz_2.00/run.sp``), with the
+candidate's inner nodes written out, shows where its 0.545 V comes from in
+the evaluation that starts at 17.5 ns. The sense node starts to rise when the falling output
+is at 1.12 V, the switch in series with Q1 is off 0.32 ns later with the
+output at 0.79 V, and the output then falls another 0.13 V to 0.65 V as the
+tail, which carried the current 0.25 V below it, rises to meet it. Both
+parts grow as the load gets lighter, the first with the faster fall and the
+second with the smaller share of the output's capacitance.
+
 No candidate of this round holds a window. Each ratio above is a nominal
 figure at 50 ps edges, before mismatch and the 20 ps and 200 ps edges, which
 widened every spread of the second and third rounds. A window from 2 fF to

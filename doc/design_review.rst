@@ -236,11 +236,16 @@ measured figures through it.
      - The load-window study compares candidates that include a clamp
        and ones that shrink the spread of the swing, and the routed block
        comes first with its misses listed.
-     - ``study/load_window.tcl`` compares 28 variants of the extracted XOR
-       in the Load-window study, and none reaches one B input plus 10 um
-       of Metal2. Its chosen clamp reaches one A input, and its review
-       (V1 to V6 below) keeps it from being drawn as it is. The routed
-       block and its check are built (see R11 and R14). *Open.*
+     - ``study/load_window.tcl`` compares variants of the extracted XOR
+       in four rounds of the Load-window study, and none reaches one B
+       input plus 10 um of Metal2. The first round's chosen clamp reaches
+       one A input, and its review (V1 to V6 below) keeps it from being
+       drawn as it is. The fourth round's sensed cut-offs hold the swing
+       nearly flat from 1.75 fF to 5.6 fF, but every one of them spreads
+       1.34 times or more over load, corner and rate before mismatch,
+       against the band's 1.35, and sits above the band at light loads.
+       The routed block and its check are built (see R11 and R14).
+       *Open.*
    * - R16
      - Each x_i of the demonstrator drives one A and one B input, outside
        every window.
@@ -254,7 +259,10 @@ measured figures through it.
        ``xor2_b_wire_swing_0v4``). In the run of ``signoff sim
        signoff/dycml.toml dycml_xor2_1_inputs`` at ss they are 0.18 V,
        0.36 V and 0.26 V, so only the gate that drives an A pair stays in
-       band. The cascade bench ``dycml_cascade`` loads each gate with a
+       band. The bench ``dycml_xor2_1_demo_net`` drives the same net at
+       both settings (row ``xor2_demo_net_swing_0v8``), 0.74 V at tt and
+       0.67 V at ss at the 0.8 V setting, so at ss that setting misses too.
+       The cascade bench ``dycml_cascade`` loads each gate with a
        gate's inputs but does not carry this net, and the demonstrator of
        step 8 is not built. *Open.*
    * - R17

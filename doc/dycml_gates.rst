@@ -136,6 +136,13 @@ These figures come from ``signoff sim signoff/dycml.toml dycml_xor2_1_inputs``
 at each corner. The last net is the heaviest key-XOR net of the
 demonstrator (finding R16).
 
+The bench ``dycml_xor2_1_demo_net`` drives that net alone at both
+settings. At the 0.4 V setting it repeats the figure above, and the tests
+hold the two benches within 2 mV of each other at ss. At the 0.8 V setting
+the lowest swing is 0.74 V at tt and 0.67 V at ss, just below the band's
+0.68 V, by ``signoff sim signoff/dycml.toml dycml_xor2_1_demo_net`` at each
+corner (row ``xor2_demo_net_swing_0v8``).
+
 The buffer
 ----------
 

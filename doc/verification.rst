@@ -42,6 +42,8 @@ Bench                      What it runs                                    Figur
                            capacitors of 1 fF to 10 fF, all at 50 MHz;     lowest swing at the 0.4 V setting;
                            also one pair with 10 um of Metal2, and the     lowest swing into the nets with wire
                            demonstrator's key-XOR net
+``dycml_xor2_1_demo_net``  a second-level XOR driving the demonstrator's   lowest swing into that net at both
+                           key-XOR net at 50 MHz                           settings
 =========================  ==============================================  ==========================================
 
 Each figure is printed once for every evaluation after the first, which

@@ -127,3 +127,26 @@ if {[string is double -strict $a_load] && [string is double -strict $hand_ff] &&
 } else {
     check "the hand comparison has its three figures" {0} "$hand_ff $step_ff $a_load"
 }
+
+# Compare the demonstrator net's 0.4 V swing between its two benches
+# The demonstrator-net bench repeats the input-load bench's demonstrator
+# case at the 0.4 V setting, so the two simulations must agree.
+set demo_inputs ""
+regexp -line {^inputs_demo_swing = (\S+)$} $output -> demo_inputs
+set demo_out [file join $hand_out demo_net]
+puts "  running the demonstrator-net bench at ss"
+set code [catch {exec signoff sim signoff/dycml.toml dycml_xor2_1_demo_net --corner ss --samples 0 --out $demo_out 2>@1} log]
+set demo_run [file join $demo_out spec dycml_xor2_1_demo_net ss]
+set demo_net ""
+if {$code == 0} {
+    set code [catch {exec env SIGNOFF_DIR=$demo_run tclsh [file join benches dycml_figures.tcl] input_0v4_demo 2>@1} figures]
+    set values [lmap {whole value} [regexp -all -line -inline {^input_demo_swing_0v4 = (\S+)$} $figures] {set value}]
+    if {$code == 0 && [llength $values] == 4} {
+        set demo_net [tcl::mathfunc::min {*}$values]
+    }
+}
+check "the demonstrator-net bench gives four 0.4 V swings" {[string is double -strict $demo_net]} [string range $log end-400 end]
+if {[string is double -strict $demo_net] && [string is double -strict $demo_inputs]} {
+    puts [format "  demonstrator net at ss: %.4f V in the input-load bench, %.4f V in its own" $demo_inputs $demo_net]
+}
+check "the two benches agree on the demonstrator net within 2 mV" {[string is double -strict $demo_net] && [string is double -strict $demo_inputs] && abs($demo_net - $demo_inputs) <= 0.002} "$demo_inputs $demo_net"

@@ -241,9 +241,11 @@ measured figures through it.
        input plus 10 um of Metal2. The first round's chosen clamp reaches
        one A input, and its review (V1 to V6 below) keeps it from being
        drawn as it is. The fourth round's sensed cut-offs hold the swing
-       nearly flat from 1.75 fF to 5.6 fF, but every one of them spreads
-       1.34 times or more over load, corner and rate before mismatch,
-       against the band's 1.35, and sits above the band at light loads.
+       far flatter from 1.75 fF to 5.6 fF, but each one spreads 1.34 times
+       or more over load, corner and rate before mismatch, against the
+       band's 1.35, or sits above the band. The nearest, hold_1, leaves the
+       band only at tt and 100 MHz below 2.5 fF, by up to 10 mV, and its
+       0.8 V setting is out of band.
        The routed block and its check are built (see R11 and R14).
        *Open.*
    * - R16

@@ -470,10 +470,12 @@ the end of any window, so that the swing can be read at the heavy end too.
 
     tclsh study/load_window.tcl -jobs 6 -runs build/study4 -only baseline,surplus_1,cut_1,cut_2,cut_3 -sweep -loads "1.75 2 2.5 3 4 5 5.6"
     tclsh study/load_window.tcl -jobs 7 -runs build/study4_lift -only lift_1,lift_2,lift_3 -sweep -loads "1.75 2 2.5 3 4 5 5.6"
+    tclsh study/load_window.tcl -jobs 3 -runs build/study4_hold -only hold_1,hold_2 -sweep -loads "1.75 2 2.5 3 4 5 5.6"
 
 The first made 160 ngspice runs in 289 s of wall time and 1523 s of user
-CPU time, the second 96 runs in 241 s and 1158 s (plus 18 s and 16 s of
-system time, as reported by GNU time). ``-sweep`` runs the nominal cases of
+CPU time, the second 96 runs in 241 s and 1158 s, and the third 72 runs in
+337 s and 783 s (plus 18 s, 16 s and 9 s of system time, as reported by
+GNU time). ``-sweep`` runs the nominal cases of
 every load on the grid and takes no samples.
 
 New candidates
@@ -493,6 +495,10 @@ cut         A cut-off sensed at a level. Two PMOS with their gates on X and
 lift        The cut-off above with the sense PMOS sources on a node that is
             precharged to VDD and lifted by a PMOS capacitor from clk_i as the
             gate evaluates, so that the sense conducts after a smaller fall.
+hold        The lifted cut-off with a PMOS diode from the lifted node to each
+            of X and X_N, meant to hold the falling output at a level while
+            the tail still draws current. A PMOS whose gate is the sense node
+            opens the diodes' source when the sense trips. Q1 is 0.5 um wide.
 ==========  ==================================================================
 
 Results
@@ -513,6 +519,8 @@ cut_3       0.604 - 0.649  0.577 - 0.593  0.441 - 0.593  0.501 - 0.512  1.47
 lift_1      0.540 - 0.618  0.526 - 0.580  0.462 - 0.559  0.466 - 0.503  1.34
 lift_2      0.502 - 0.588  0.488 - 0.561  0.426 - 0.531  0.436 - 0.491  1.38
 lift_3      0.464 - 0.559  0.452 - 0.539  0.389 - 0.505  0.405 - 0.476  1.44
+hold_1      0.409 - 0.470  0.378 - 0.434  0.365 - 0.436  0.345 - 0.391  1.36
+hold_2      0.407 - 0.453  0.365 - 0.400  0.354 - 0.421  0.332 - 0.361  1.36
 ==========  =============  =============  =============  =============  =====
 
 The area is added to the cell, in um2, as in the first round. E is the
@@ -532,6 +540,8 @@ cut_3       6.20        36.51     30.25     2.084     0.675 - 0.980
 lift_1      8.55        38.64     33.85     2.032     0.732 - 0.971
 lift_2      8.65        39.59     34.24     2.038     0.731 - 0.971
 lift_3      8.75        40.61     34.62     2.081     0.733 - 0.971
+hold_1      9.84        40.16     32.16     2.051     0.714 - 0.983
+hold_2      10.65       39.96     32.63     2.071     0.675 - 0.977
 ==========  ==========  ========  ========  ========  =============
 
 On the drawing with pin access the baseline's window is 2.00 fF alone. At
@@ -556,6 +566,12 @@ lowest at ss and 100 MHz is 0.317 V. At 5.6 fF it falls to 0.206 V.
   0.559 V in lift_3. The spread over load and corner stays, 1.34 to 1.44,
   so no lift variant lands inside the band. lift_3 comes nearest, 0.389 V
   to 0.559 V.
+* hold_1 comes nearest to the band. Over the whole range from 1.75 fF to
+  5.6 fF its swing stays within 0.345 V to 0.470 V, and it leaves the band
+  only at tt and 100 MHz, at 1.75 fF and 2 fF, by up to 10 mV. Its ratio
+  of 1.36 is still above the band's 1.35, before mismatch and the 20 ps
+  and 200 ps edges. The wider diodes of hold_2 lower the swings by 2 mV
+  to 34 mV and put ss at 10 MHz below the band from 5 fF on.
 * The larger C1a puts the 0.8 V setting out of band, up to 0.98 V at tt,
   because C1a and C1b then share more charge with the output. A design
   with a stop would need C1b switched off at the 0.4 V setting or the
@@ -573,6 +589,14 @@ output at 0.79 V, and the output then falls another 0.13 V to 0.65 V as the
 tail, which carried the current 0.25 V below it, rises to meet it. Both
 parts grow as the load gets lighter, the first with the faster fall and the
 second with the smaller share of the output's capacitance.
+
+The same kind of copy for hold_1 at tt, 100 MHz, 2 fF and 5.6 fF shows why
+its diodes hold little. The lifted node reaches 1.52 V as the output starts
+to fall, sags to about 1.35 V by the time the switch turns off, as the sense
+and the diodes draw on it, and ends at 1.13 V and 1.19 V. The switch is off
+with the output at 0.77 V and 0.83 V, and the output then falls by about
+0.03 V more, so the cut's timing, not the diodes, still sets most of the
+0.05 V between the two loads.
 
 No candidate of this round holds a window. Each ratio above is a nominal
 figure at 50 ps edges, before mismatch and the 20 ps and 200 ps edges, which

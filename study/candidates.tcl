@@ -268,3 +268,33 @@ foreach {name lift_length} {
         [list move @q1 d tail_cut] \
         [list size @c1a w 1.5u l 1u]]
 }
+
+# Fourth round: the lifted cut-off with a PMOS diode from the lifted node to
+# each of X and X_N, which holds the falling output at a level while the
+# tail still draws current, so that the cut's delay no longer sets the
+# swing. A PMOS whose gate is the sense node opens the diodes' source when
+# the sense trips, so that the diodes do not lift the output after the cut.
+# Q1 is narrower, and its source carries the switch.
+foreach {name diode_width} {
+    hold_1 0.5u
+    hold_2 1u
+} {
+    study::candidate hold $name "PMOS diodes w=$diode_width, lift capacitor w=1u l=0.5u, Q1 w=0.5u l=0.13u, tail limiter w=0.15u l=2u, C1a w=1.5u l=1u" [list \
+        [list add "XSP1 sense X lift VDD $pmos w=1u l=0.13u"] \
+        [list add "XSP2 sense X_N lift VDD $pmos w=1u l=0.13u"] \
+        [list add "XLP lift clk_i sense_p VDD $pmos w=0.3u l=0.13u"] \
+        [list add "XSW sense_p SEL VDD VDD $pmos w=0.5u l=0.13u"] \
+        [list add "XLC lift clk_i lift VDD $pmos w=1u l=0.5u"] \
+        [list add "XLH VSS lift VSS VSS $nmos w=1u l=0.6u"] \
+        [list add "XSR sense clk_n VSS VSS $nmos w=0.15u l=0.13u"] \
+        [list add "XGP cut clk_i VDD VDD $pmos w=0.3u l=0.13u"] \
+        [list add "XGN cut sense VSS VSS $nmos w=1u l=0.13u"] \
+        [list add "XCS tail_cut cut tail_limit VSS $nmos w=0.3u l=0.13u"] \
+        [list add "XCL tail_limit VDD d VSS $nmos w=0.15u l=2u"] \
+        [list add "XDX X X diode VDD $pmos w=$diode_width l=0.13u"] \
+        [list add "XDY X_N X_N diode VDD $pmos w=$diode_width l=0.13u"] \
+        [list add "XDS diode sense lift VDD $pmos w=1u l=0.13u"] \
+        [list size @q1 w 0.5u l 0.13u] \
+        [list move @q1 d tail_cut] \
+        [list size @c1a w 1.5u l 1u]]
+}

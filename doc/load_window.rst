@@ -471,11 +471,12 @@ the end of any window, so that the swing can be read at the heavy end too.
     tclsh study/load_window.tcl -jobs 6 -runs build/study4 -only baseline,surplus_1,cut_1,cut_2,cut_3 -sweep -loads "1.75 2 2.5 3 4 5 5.6"
     tclsh study/load_window.tcl -jobs 7 -runs build/study4_lift -only lift_1,lift_2,lift_3 -sweep -loads "1.75 2 2.5 3 4 5 5.6"
     tclsh study/load_window.tcl -jobs 3 -runs build/study4_hold -only hold_1,hold_2 -sweep -loads "1.75 2 2.5 3 4 5 5.6"
+    tclsh study/load_window.tcl -jobs 7 -runs build/study4_hold2 -only hold_3,hold_4 -sweep -loads "1.75 2 2.5 3 4 5 5.6"
 
 The first made 160 ngspice runs in 289 s of wall time and 1523 s of user
-CPU time, the second 96 runs in 241 s and 1158 s, and the third 72 runs in
-337 s and 783 s (plus 18 s, 16 s and 9 s of system time, as reported by
-GNU time). ``-sweep`` runs the nominal cases of
+CPU time, the second 96 runs in 241 s and 1158 s, the third 72 runs in
+337 s and 783 s, and the fourth 64 runs in 135 s and 760 s (plus 18 s,
+16 s, 9 s and 8 s of system time, as reported by GNU time). ``-sweep`` runs the nominal cases of
 every load on the grid and takes no samples.
 
 New candidates
@@ -499,6 +500,8 @@ hold        The lifted cut-off with a PMOS diode from the lifted node to each
             of X and X_N, meant to hold the falling output at a level while
             the tail still draws current. A PMOS whose gate is the sense node
             opens the diodes' source when the sense trips. Q1 is 0.5 um wide.
+            hold_3 and hold_4 put a wider NMOS capacitor on the lifted node,
+            so that it lifts less and sags less.
 ==========  ==================================================================
 
 Results
@@ -521,6 +524,8 @@ lift_2      0.502 - 0.588  0.488 - 0.561  0.426 - 0.531  0.436 - 0.491  1.38
 lift_3      0.464 - 0.559  0.452 - 0.539  0.389 - 0.505  0.405 - 0.476  1.44
 hold_1      0.409 - 0.470  0.378 - 0.434  0.365 - 0.436  0.345 - 0.391  1.36
 hold_2      0.407 - 0.453  0.365 - 0.400  0.354 - 0.421  0.332 - 0.361  1.36
+hold_3      0.453 - 0.482  0.412 - 0.439  0.392 - 0.449  0.358 - 0.382  1.35
+hold_4      0.475 - 0.497  0.437 - 0.461  0.409 - 0.464  0.380 - 0.401  1.31
 ==========  =============  =============  =============  =============  =====
 
 The area is added to the cell, in um2, as in the first round. E is the
@@ -542,6 +547,8 @@ lift_2      8.65        39.59     34.24     2.038     0.731 - 0.971
 lift_3      8.75        40.61     34.62     2.081     0.733 - 0.971
 hold_1      9.84        40.16     32.16     2.051     0.714 - 0.983
 hold_2      10.65       39.96     32.63     2.071     0.675 - 0.977
+hold_3      14.16       42.38     32.62     2.023     0.661 - 0.978
+hold_4      16.56       43.41     32.37     1.998     0.669 - 0.979
 ==========  ==========  ========  ========  ========  =============
 
 On the drawing with pin access the baseline's window is 2.00 fF alone. At
@@ -572,6 +579,13 @@ lowest at ss and 100 MHz is 0.317 V. At 5.6 fF it falls to 0.206 V.
   of 1.36 is still above the band's 1.35, before mismatch and the 20 ps
   and 200 ps edges. The wider diodes of hold_2 lower the swings by 2 mV
   to 34 mV and put ss at 10 MHz below the band from 5 fF on.
+* A stiffer lifted node narrows the spread but raises the level. hold_4
+  spreads least, 1.31, from 0.380 V to 0.497 V, and hold_3 spreads 1.35
+  from 0.358 V to 0.482 V. Both leave the band at tt and 100 MHz, and
+  hold_4 also at 10 MHz and at ss and 100 MHz at the light loads. Widening
+  the diodes lowers the level but widens the spread again, so this family
+  has not yet given the band's ratio at the band's level. Its added area,
+  10 um2 to 17 um2, is 14% to 23% of the cell.
 * The larger C1a puts the 0.8 V setting out of band, up to 0.98 V at tt,
   because C1a and C1b then share more charge with the output. A design
   with a stop would need C1b switched off at the 0.4 V setting or the

@@ -275,17 +275,21 @@ foreach {name lift_length} {
 # swing. A PMOS whose gate is the sense node opens the diodes' source when
 # the sense trips, so that the diodes do not lift the output after the cut.
 # Q1 is narrower, and its source carries the switch.
-foreach {name diode_width} {
-    hold_1 0.5u
-    hold_2 1u
+# hold_3 and hold_4 hold the lifted node with a wider NMOS capacitor, so
+# that it lifts less and sags less.
+foreach {name diode_width hold_width} {
+    hold_1 0.5u 1u
+    hold_2 1u 1u
+    hold_3 0.8u 4u
+    hold_4 0.7u 6u
 } {
-    study::candidate hold $name "PMOS diodes w=$diode_width, lift capacitor w=1u l=0.5u, Q1 w=0.5u l=0.13u, tail limiter w=0.15u l=2u, C1a w=1.5u l=1u" [list \
+    study::candidate hold $name "PMOS diodes w=$diode_width, lift capacitor w=1u l=0.5u, lift hold w=$hold_width l=0.6u, Q1 w=0.5u l=0.13u, tail limiter w=0.15u l=2u, C1a w=1.5u l=1u" [list \
         [list add "XSP1 sense X lift VDD $pmos w=1u l=0.13u"] \
         [list add "XSP2 sense X_N lift VDD $pmos w=1u l=0.13u"] \
         [list add "XLP lift clk_i sense_p VDD $pmos w=0.3u l=0.13u"] \
         [list add "XSW sense_p SEL VDD VDD $pmos w=0.5u l=0.13u"] \
         [list add "XLC lift clk_i lift VDD $pmos w=1u l=0.5u"] \
-        [list add "XLH VSS lift VSS VSS $nmos w=1u l=0.6u"] \
+        [list add "XLH VSS lift VSS VSS $nmos w=$hold_width l=0.6u"] \
         [list add "XSR sense clk_n VSS VSS $nmos w=0.15u l=0.13u"] \
         [list add "XGP cut clk_i VDD VDD $pmos w=0.3u l=0.13u"] \
         [list add "XGN cut sense VSS VSS $nmos w=1u l=0.13u"] \

@@ -581,8 +581,9 @@ lowest at ss and 100 MHz is 0.317 V. At 5.6 fF it falls to 0.206 V.
   to 34 mV and put ss at 10 MHz below the band from 5 fF on.
 * A stiffer lifted node narrows the spread but raises the level. hold_4
   spreads least, 1.31, from 0.380 V to 0.497 V, and hold_3 spreads 1.35
-  from 0.358 V to 0.482 V. Both leave the band at tt and 100 MHz, and
-  hold_4 also at 10 MHz and at ss and 100 MHz at the light loads. Widening
+  from 0.358 V to 0.482 V. hold_3 leaves the band at tt and 100 MHz up
+  to 4 fF, and hold_4 there at every load and also at tt and 10 MHz and at
+  ss and 100 MHz below 3 fF. Widening
   the diodes lowers the level but widens the spread again, so this family
   has not yet given the band's ratio at the band's level. Its added area,
   10 um2 to 17 um2, is 14% to 23% of the cell.

@@ -613,6 +613,18 @@ with the output at 0.77 V and 0.83 V, and the output then falls by about
 0.03 V more, so the cut's timing, not the diodes, still sets most of the
 0.05 V between the two loads.
 
+At 10 MHz the cut leaves the low output floating, and it rises again. A
+copy of hold_3's deck at tt, 10 MHz and 2 fF
+(``build/study4_hold2/hold_3/0v4_tt_10mhz_2.00/run.sp``) shows the low output
+at 0.703 V when the switch turns off. It rises by 28 mV in the next 1.4 ns
+and by 61 mV by the end of the evaluation, together with the tail. The tail
+is joined to the low output through the conducting side of the network, and
+it is charged from the high output through the side whose gate sits at the
+low input level, the partly-on pair of a second-level gate (DyCML kit plan,
+section Cascading). Any cut that leaves the low output floating inherits
+this rise, and it is most of the difference between the 100 MHz and 10 MHz
+columns above.
+
 No candidate of this round holds a window. Each ratio above is a nominal
 figure at 50 ps edges, before mismatch and the 20 ps and 200 ps edges, which
 widened every spread of the second and third rounds. A window from 2 fF to

@@ -620,8 +620,8 @@ at 0.703 V when the switch turns off. It rises by 28 mV in the next 1.4 ns
 and by 61 mV by the end of the evaluation, together with the tail. The tail
 is joined to the low output through the conducting side of the network, and
 it is charged from the high output through the side whose gate sits at the
-low input level, the partly-on pair of a second-level gate (DyCML kit plan,
-section Cascading). Any cut that leaves the low output floating inherits
+low input level, the partly-on pair of a second-level gate that the plan
+describes (DyCML cell kit for SG13G2, section Cascading). Any cut that leaves the low output floating inherits
 this rise, and it is most of the difference between the 100 MHz and 10 MHz
 columns above.
 

@@ -625,6 +625,32 @@ describes (DyCML cell kit for SG13G2, section Cascading). Any cut that leaves th
 this rise, and it is most of the difference between the 100 MHz and 10 MHz
 columns above.
 
+In a block built from a changed cell, the first level would be the changed
+cell too, so its gates would give the cell under test their own swing. The
+runner's ``-first candidate`` makes the first level the candidate as well.
+
+::
+
+    tclsh study/load_window.tcl -jobs 7 -first candidate -runs build/study4_own -only baseline,hold_1,hold_3,hold_4 -sweep -loads "1.75 2 2.5 3 4 5 5.6"
+
+It made 128 runs in 337 s of wall time and 2003 s of user CPU time (plus
+20 s of system time, as reported by GNU time). The baseline's figures are
+those of the run above to the last digit, since its first level is the same
+XOR either way.
+
+==========  =============  =============  =============  =============  =====
+Candidate   tt 100MHz      tt 10MHz       ss 100MHz      ss 10MHz       Ratio
+==========  =============  =============  =============  =============  =====
+hold_1      0.416 - 0.467  0.375 - 0.431  0.385 - 0.442  0.345 - 0.392  1.35
+hold_3      0.455 - 0.478  0.409 - 0.437  0.424 - 0.456  0.360 - 0.384  1.33
+hold_4      0.474 - 0.491  0.436 - 0.461  0.443 - 0.470  0.383 - 0.405  1.28
+==========  =============  =============  =============  =============  =====
+
+Every spread narrows a little. hold_4's 1.28 is the narrowest of the study,
+but its swing is above the band at tt and 100 MHz at every load, and above it
+at ss and 100 MHz up to 4 fF. hold_1 misses only at tt and 100 MHz at
+1.75 fF and 2 fF, by up to 7 mV.
+
 No candidate of this round holds a window. Each ratio above is a nominal
 figure at 50 ps edges, before mismatch and the 20 ps and 200 ps edges, which
 widened every spread of the second and third rounds. A window from 2 fF to

@@ -391,11 +391,18 @@ namespace eval study {
     # Write a deck of the window bench's form for one run
     # A sample draws the kit's mismatch libraries with its number as seed,
     # as signoff's samples rows do. The nominal run keeps seed 1.
-    proc deck {corner setting rate load cells candidate_file dut {edge 50} {sample 0}} {
+    # The first level is the unchanged XOR, or with first set to candidate
+    # the candidate itself, as in a block built from the changed cell.
+    proc deck {corner setting rate load cells candidate_file dut {edge 50} {sample 0} {first unchanged}} {
         variable rates
         set description [char::corner $corner]
         if {![string is double -strict $edge] || $edge <= 0} {
             error "CLK edge '$edge' is not a positive number of ps"
+        }
+        switch -- $first {
+            unchanged {set first_cell dycml_xor2_1}
+            candidate {set first_cell $dut}
+            default {error "first level '$first' is not unchanged or candidate"}
         }
         set sel [expr {$setting eq "0v8" ? 1 : 0}]
         set timing [dict get $rates $rate]
@@ -411,7 +418,7 @@ namespace eval study {
         lappend lines "* models of the corner" {*}[model_lines $corner $sample] ".option seed=$seed"
         lappend lines ".temp [dict get $description temperature]" \
             ".param vdd=[dict get $description vdd]" ""
-        lappend lines "* unchanged first level and the candidate" ".include $cells" ".include $candidate_file" ""
+        lappend lines "* $first first level and the candidate" ".include $cells" ".include $candidate_file" ""
         lappend lines ".param per=[dict get $timing period] tclk=${edge}p td=2.5n lag=0.1n load=${load}f sel=$sel" ""
         lappend lines "* supplies and select, with the candidate on its own supply" \
             "vdd vdd 0 {vdd}" "vdd_test vdd_test 0 {vdd}" "vss vss 0 0" "vsel sel 0 {sel*vdd}" ""
@@ -426,8 +433,8 @@ namespace eval study {
             "vb b 0 pwl(0 0 {2*per+0.1n} 0 {2*per+0.15n} {vdd} {4*per+0.1n} {vdd} {4*per+0.15n} 0)" \
             "vbn b_n 0 pwl(0 {vdd} {2*per+0.1n} {vdd} {2*per+0.15n} 0 {4*per+0.1n} 0 {4*per+0.15n} {vdd})" ""
         lappend lines "* first level, each a buffer of one data bit" \
-            "xfirst_a a a_n vss vdd in_a in_a_n clk1 sel vdd vss dycml_xor2_1" \
-            "xfirst_b b b_n vss vdd in_b in_b_n clk1 sel vdd vss dycml_xor2_1" \
+            "xfirst_a a a_n vss vdd in_a in_a_n clk1 sel vdd vss $first_cell" \
+            "xfirst_b b b_n vss vdd in_b in_b_n clk1 sel vdd vss $first_cell" \
             "cin_a in_a 0 1.5f" "cin_a_n in_a_n 0 1.5f" "cin_b in_b 0 1.5f" "cin_b_n in_b_n 0 1.5f" ""
         lappend lines "* candidate under test" \
             "xdut in_a in_a_n in_b in_b_n x x_n clk2 sel vdd_test vss $dut" \

@@ -18,6 +18,8 @@ proc fail {message} {
 # samples a case, -sample_corners and -sample_edges pick where they run.
 # -sweep runs the nominal cases of every load of the grid at the 0.4 V
 # setting, past the ends of the window too.
+# -first candidate makes the first level the candidate too, in place of
+# the unchanged XOR.
 set jobs [char::cores]
 if {[info exists env(STUDY_JOBS)]} {
     set jobs $env(STUDY_JOBS)
@@ -31,10 +33,11 @@ set samples 0
 set sample_corners {tt ss}
 set sample_edges {}
 set sweep 0
+set first unchanged
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set word [lindex $argv $i]
     switch -- $word {
-        -jobs - -only - -loads - -runs - -netlist - -edges - -samples - -sample_corners - -sample_edges {
+        -jobs - -only - -loads - -runs - -netlist - -edges - -samples - -sample_corners - -sample_edges - -first {
             incr i
             if {$i >= [llength $argv]} {
                 fail "$word needs a value"
@@ -50,6 +53,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
                 -samples {set samples $value}
                 -sample_corners {set sample_corners $value}
                 -sample_edges {set sample_edges $value}
+                -first {set first $value}
             }
         }
         -sweep {
@@ -92,6 +96,9 @@ foreach corner $sample_corners {
     if {$corner ni {tt ss}} {
         fail "sample corner '$corner' is not tt or ss"
     }
+}
+if {$first ni {unchanged candidate}} {
+    fail "-first takes unchanged or candidate, not '$first'"
 }
 if {$sweep && $samples > 0} {
     fail "-sweep runs nominal cases only and takes no samples"
@@ -219,7 +226,7 @@ proc queue_point {name setting load {stage all}} {
             set folder [file join $runs $name ${setting}_${corner}_${rate}_$load]
         }
         set text [study::deck $corner $setting $rate $load \
-            [file normalize $::netlist] [file join $runs $name candidate.spice] study_$name $edge $sample]
+            [file normalize $::netlist] [file join $runs $name candidate.spice] study_$name $edge $sample $::first]
         if {[catch {char::prepare_run $folder $text} message]} {
             fail "run $folder: $message"
         }

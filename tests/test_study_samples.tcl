@@ -54,6 +54,14 @@ check "the nominal deck keeps the first round's models, seed and edge" {[string 
 check "a garbled edge fails" {[catch {study::deck tt 0v4 100mhz 2.00 c c d 5x}]}
 check "a garbled sample number fails" {[catch {study::deck tt 0v4 100mhz 2.00 c c d 50 -1}]}
 
+# First level of the unchanged XOR or of the candidate
+puts "study samples: first level"
+set unchanged [study::deck tt 0v4 100mhz 2.00 cells.spice candidate.spice study_x]
+set own [study::deck tt 0v4 100mhz 2.00 cells.spice candidate.spice study_x 50 0 candidate]
+check "the first level is the unchanged XOR by default" {[regexp -line {^xfirst_a .* dycml_xor2_1$} $unchanged] && [regexp -line {^xfirst_b .* dycml_xor2_1$} $unchanged]} $unchanged
+check "the first level can be the candidate" {[regexp -line {^xfirst_a .* study_x$} $own] && [regexp -line {^xfirst_b .* study_x$} $own] && [regexp -line {^xdut .* study_x$} $own]} $own
+check "a garbled first level fails" {[catch {study::deck tt 0v4 100mhz 2.00 c c d 50 0 own}]}
+
 # Runner with a stand-in ngspice whose sample runs fail or are garbled
 # The stand-in copies clean waveforms for nominal decks, so that the
 # samples of the anchor are reached.

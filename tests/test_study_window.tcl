@@ -168,6 +168,8 @@ lassign [study_exec tclsh [file join study load_window.tcl] -loads {1 3} -runs $
 check "a grid without the 2 fF anchor stops the runner" {$code != 0 && [string match "*must hold 2.00 fF*" $output]} $output
 lassign [study_exec tclsh [file join study load_window.tcl] -sweep -samples 2 -runs $study_scratch/runs] code output
 check "a sweep with samples stops the runner" {$code != 0 && [string match "*takes no samples*" $output]} $output
+lassign [study_exec tclsh [file join study load_window.tcl] -first both -runs $study_scratch/runs] code output
+check "a garbled first level stops the runner" {$code != 0 && [string match "*-first takes unchanged or candidate*" $output]} $output
 
 # Loads stated as inputs by kind plus wire
 puts "study: loads as inputs"

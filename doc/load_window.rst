@@ -635,8 +635,8 @@ runner's ``-first candidate`` makes the first level the candidate as well.
 
 It made 128 runs in 337 s of wall time and 2003 s of user CPU time (plus
 20 s of system time, as reported by GNU time). The baseline's figures are
-those of the run above to the last digit, since its first level is the same
-XOR either way.
+those of the round's first run to the last digit, since its first level is
+the same XOR either way.
 
 ==========  =============  =============  =============  =============  =====
 Candidate   tt 100MHz      tt 10MHz       ss 100MHz      ss 10MHz       Ratio

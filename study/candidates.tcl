@@ -275,20 +275,14 @@ foreach {name lift_length} {
 # swing. A PMOS whose gate is the sense node opens the diodes' source when
 # the sense trips, so that the diodes do not lift the output after the cut.
 # Q1 is narrower, and its source carries the switch.
-# hold_3 and hold_4 hold the lifted node with a wider NMOS capacitor, so
-# that it lifts less and sags less.
-foreach {name diode_width hold_width} {
-    hold_1 0.5u 1u
-    hold_2 1u 1u
-    hold_3 0.8u 4u
-    hold_4 0.7u 6u
-} {
-    study::candidate hold $name "PMOS diodes w=$diode_width, lift capacitor w=1u l=0.5u, lift hold w=$hold_width l=0.6u, Q1 w=0.5u l=0.13u, tail limiter w=0.15u l=2u, C1a w=1.5u l=1u" [list \
+proc hold_edits {diode_width lift_width hold_width} {
+    global nmos pmos
+    return [list \
         [list add "XSP1 sense X lift VDD $pmos w=1u l=0.13u"] \
         [list add "XSP2 sense X_N lift VDD $pmos w=1u l=0.13u"] \
         [list add "XLP lift clk_i sense_p VDD $pmos w=0.3u l=0.13u"] \
         [list add "XSW sense_p SEL VDD VDD $pmos w=0.5u l=0.13u"] \
-        [list add "XLC lift clk_i lift VDD $pmos w=1u l=0.5u"] \
+        [list add "XLC lift clk_i lift VDD $pmos w=$lift_width l=0.5u"] \
         [list add "XLH VSS lift VSS VSS $nmos w=$hold_width l=0.6u"] \
         [list add "XSR sense clk_n VSS VSS $nmos w=0.15u l=0.13u"] \
         [list add "XGP cut clk_i VDD VDD $pmos w=0.3u l=0.13u"] \
@@ -301,4 +295,33 @@ foreach {name diode_width hold_width} {
         [list size @q1 w 0.5u l 0.13u] \
         [list move @q1 d tail_cut] \
         [list size @c1a w 1.5u l 1u]]
+}
+
+# hold_3 and hold_4 hold the lifted node with a wider NMOS capacitor, so
+# that it lifts less and sags less.
+foreach {name diode_width hold_width} {
+    hold_1 0.5u 1u
+    hold_2 1u 1u
+    hold_3 0.8u 4u
+    hold_4 0.7u 6u
+} {
+    study::candidate hold $name "PMOS diodes w=$diode_width, lift capacitor w=1u l=0.5u, lift hold w=$hold_width l=0.6u, Q1 w=0.5u l=0.13u, tail limiter w=0.15u l=2u, C1a w=1.5u l=1u" \
+        [hold_edits $diode_width 1u $hold_width]
+}
+
+# hold_5 to hold_7 lift more from a wider capacitor and hold the lifted
+# node more firmly still. At the 0.8 V setting an NMOS on SEL holds the
+# sense node low and another bypasses the tail limiter, and C1b is left off,
+# so that C1a alone shares the charge with the output.
+study::role sel_switch SEL {d e}
+foreach {name diode_width lift_width} {
+    hold_5 0.7u 1.5u
+    hold_6 0.8u 1.5u
+    hold_7 0.7u 1.7u
+} {
+    study::candidate hold $name "PMOS diodes w=$diode_width, lift capacitor w=$lift_width l=0.5u, lift hold w=8u l=0.6u, sense held and limiter bypassed on SEL, C1b off, Q1 w=0.5u l=0.13u, tail limiter w=0.15u l=2u, C1a w=1.5u l=1u" [list \
+        {*}[hold_edits $diode_width $lift_width 8u] \
+        [list add "XSH sense SEL VSS VSS $nmos w=0.15u l=0.13u"] \
+        [list add "XBY tail_limit SEL d VSS $nmos w=0.5u l=0.13u"] \
+        [list connect @sel_switch g VSS]]
 }

@@ -329,9 +329,10 @@ here are the review's own.
      - high
      - Compute each x_i with two XORs or drive it from a stronger cell,
        and rate the 0.8 V window on its own.
-     - The input-load bench records the net at the 0.4 V setting (R16).
-       The 0.8 V setting of that net is not recorded, and the
-       demonstrator of step 8 takes the fix. *Open.*
+     - The input-load bench records the net at the 0.4 V setting (R16),
+       and the bench ``dycml_xor2_1_demo_net`` records it at the 0.8 V
+       setting (row ``xor2_demo_net_swing_0v8``), 0.67 V at ss, below the
+       band. The demonstrator of step 8 takes the fix. *Open.*
    * - V4
      - The window's heavy end of 2.50 fF lies 0.03 fF above one A input
        plus 1 um of wire, and its light end of 2.00 fF is one grid step

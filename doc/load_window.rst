@@ -658,3 +658,63 @@ one B input plus 10 um of Metal2 needs the stop's level within the band at
 both ends and both corners, and the delay of the sense, not its level, is
 what these variants leave load-dependent.
 
+Fifth round
+-----------
+
+The fifth round makes the held cut-off hold both settings. hold_5 to hold_7
+lift the sense and the diodes from a wider capacitor and hold the lifted
+node with an NMOS capacitor of 8 um by 0.6 um. At the 0.8 V setting an NMOS
+on SEL holds the sense node low and another bypasses the tail limiter, and
+C1b is left off at both settings, so that C1a alone shares the charge with
+the output until they meet. hold_6 has wider diodes than hold_5 and hold_7
+a wider lift capacitor. Every run of this round has the candidate as its
+first level as well.
+
+::
+
+    tclsh study/load_window.tcl -jobs 7 -first candidate -runs build/study4_own5 -only hold_5 -sweep -loads "1.75 2 2.5 3 4 5 5.6"
+    tclsh study/load_window.tcl -jobs 8 -first candidate -runs build/study4_own6 -only hold_6,hold_7 -sweep -loads "1.75 2 2.5 3 4 5 5.6"
+    tclsh study/load_window.tcl -jobs 8 -first candidate -runs build/study5_edges -only hold_6,hold_7 -edges "20 50 200" -loads "1.75 2 2.5 3 4 5 5.6 6 6.5 7 7.5"
+
+The first made 32 runs in 149 s of wall time and 660 s of user CPU time,
+the second 80 runs in 251 s and 1452 s, and the third, the window search
+with 20 ps, 50 ps and 200 ps edges, 396 runs in 1146 s and 6875 s (plus
+7 s, 12 s and 60 s of system time, as reported by GNU time), each on a
+machine that was running other simulations.
+
+==========  =============  =============  =============  =============  =====
+Candidate   tt 100MHz      tt 10MHz       ss 100MHz      ss 10MHz       Ratio
+==========  =============  =============  =============  =============  =====
+hold_5      0.453 - 0.466  0.413 - 0.436  0.431 - 0.446  0.363 - 0.383  1.28
+hold_6      0.442 - 0.458  0.399 - 0.419  0.423 - 0.436  0.348 - 0.366  1.32
+hold_7      0.441 - 0.455  0.400 - 0.422  0.420 - 0.433  0.351 - 0.371  1.30
+==========  =============  =============  =============  =============  =====
+
+The table gives the 0.4 V swing over 1.75 fF to 5.6 fF with 50 ps edges, as
+in the fourth round. hold_5 is above the band at tt and 100 MHz up to 4 fF.
+hold_6 and hold_7 hold both bands over the whole grid, so their nominal
+window at 50 ps is 1.75 fF to 5.6 fF, one B input plus 10 um of Metal2.
+
+With 20 ps, 50 ps and 200 ps edges the window search stepped on to 7.5 fF.
+The 0.4 V setting stayed in band at every load for both, hold_7 from
+0.342 V (ss, 10 MHz, 7.5 fF) to 0.455 V (tt, 100 MHz, 1.75 fF). The 0.8 V
+setting ends each window. It falls to 0.675 V at ss, 100 MHz and 7 fF for
+hold_7, and the edges move the swing by at most 4 mV anywhere.
+
+==========  ============  ================  ==========  ========  ========  ========
+Candidate   Window, fF    Heavy end         Added, um2  E 0.4 V   E 0.8 V   t90 ss
+==========  ============  ================  ==========  ========  ========  ========
+hold_6      1.75 to 6.0   1 B + 14 um       20.40       47.22     32.85     2.042
+hold_7      1.75 to 6.5   1 B + 19 um       20.47       48.80     33.33     2.076
+==========  ============  ================  ==========  ========  ========  ========
+
+The window is nominal, over the three edges, at tt and ss and both rates,
+with no mismatch. The added area does not take off C1b, its switch and its
+reset, which the change leaves unused. By the same estimate they take
+2.3 um2, so hold_7 would add about 18 um2, a quarter of the cell. Its
+energy per cycle at the 0.4 V setting is 2.4 times the unchanged XOR's
+20.3 fJ. The four data pairs of the energy run of hold_7 at tt, 100 MHz and
+2 fF draw 48.76 fJ to 48.83 fJ, a spread of 0.14%, against 0.20% for the
+unchanged XOR's run (both read from the runs' ``energy_0v4.txt`` by
+``benches/dycml_figures.tcl energy_0v4``).
+

@@ -718,3 +718,47 @@ energy per cycle at the 0.4 V setting is 2.4 times the unchanged XOR's
 unchanged XOR's run (both read from the runs' ``energy_0v4.txt`` by
 ``benches/dycml_figures.tcl energy_0v4``).
 
+Mismatch
+~~~~~~~~
+
+hold_7 then ran with 10 mismatch samples at tt and at ss, drawn as in the
+second round, with the three edges for its nominal cases.
+
+::
+
+    tclsh study/load_window.tcl -jobs 8 -first candidate -runs build/study5_samples -only hold_7 -edges "20 50 200" -samples 10 -sample_corners "tt ss" -sample_edges 50 -loads "1.75 2 5.6"
+
+It made 104 runs in 311 s of wall time and 1706 s of user CPU time (plus
+15 s of system time, as reported by GNU time). The search stopped at the
+2 fF anchor, so the samples ran at 2 fF only.
+
+=========  ==========  ===============  ===============  ============
+Setting    Corner      100 MHz, V       10 MHz, V        Samples out
+=========  ==========  ===============  ===============  ============
+0.4 V      tt          0.442 to 0.470   0.396 to 0.442   3 of 20
+0.4 V      ss          0.420 to 0.448   0.341 to 0.390   0 of 20
+0.8 V      tt          0.903 to 0.910   0.899 to 0.905   0 of 20
+0.8 V      ss          0.750 to 0.801   0.742 to 0.798   0 of 20
+=========  ==========  ===============  ===============  ============
+
+Three samples rise above the band at tt and 100 MHz, up to 0.470 V, and at
+ss and 10 MHz the lowest sample is 1 mV above it. The samples spread the
+0.4 V swing by 28 mV at tt and 100 MHz and by 49 mV at ss and 10 MHz,
+against a nominal spread of 0.342 V to 0.455 V that leaves 2 mV to 5 mV at
+each end of the band. So hold_7 holds no window under mismatch, although
+its nominal window with the three edges reaches one B input plus 19 um of
+Metal2.
+
+The chosen change
+~~~~~~~~~~~~~~~~~
+
+hold_7 is the change to take forward. It is the only candidate of the five
+rounds whose window reaches one B input plus 10 um of Metal2, at both
+settings, both corners, both rates and the three edges, with the first
+level built from the same cell. Its window is nominal, and it is not drawn
+yet. Before it is drawn, its level has to move into the middle of the
+band, and its spread under mismatch at ss and 10 MHz has to shrink. Its
+cost, about 18 um2 and 2.4 times the energy per cycle, is far above what
+the window needs, which is listed as a miss. Its review is on the Design
+review page.
+

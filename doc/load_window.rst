@@ -4,8 +4,9 @@ Load-window study
 This page compares ways of widening the load window of dycml_xor2_1 at the
 0.4 V setting. Each candidate is the extracted XOR with a few named device
 edits, so every figure here is that of the schematic with the extracted
-parasitics added, not of a redrawn cell. The study picks one change to draw
-and shows how far it falls short of the window that the kit asks for.
+parasitics added, not of a redrawn cell. The study picks one change to take
+forward and shows where it still falls short of the window that the kit
+asks for.
 
 The first three rounds ran on the first drawing of the XOR, with C1a at
 0.44 um and input loads of 2.38 fF for A and 4.61 fF for B at ss. The cell
@@ -752,10 +753,11 @@ Metal2.
 The chosen change
 ~~~~~~~~~~~~~~~~~
 
-hold_7 is the change to take forward. It is the only candidate of the five
-rounds whose window reaches one B input plus 10 um of Metal2, at both
-settings, both corners, both rates and the three edges, with the first
-level built from the same cell. Its window is nominal, and it is not drawn
+hold_7 is the change to take forward. hold_6 and hold_7 are the only
+candidates of the five rounds whose window reaches one B input plus 10 um
+of Metal2, at both settings, both corners, both rates and the three edges,
+with the first level built from the same cell. hold_7 reaches 0.5 fF
+further for 0.07 um2 and 1.6 fJ more. Its window is nominal, and it is not drawn
 yet. Before it is drawn, its level has to move into the middle of the
 band, and its spread under mismatch at ss and 10 MHz has to shrink. Its
 cost, about 18 um2 and 2.4 times the energy per cycle, is far above what

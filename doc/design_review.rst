@@ -241,11 +241,11 @@ measured figures through it.
        input plus 10 um of Metal2. The first round's chosen clamp reaches
        one A input, and its review (V1 to V6 below) keeps it from being
        drawn as it is. The fourth round's sensed cut-offs hold the swing
-       far flatter from 1.75 fF to 5.6 fF, but each one spreads 1.34 times
-       or more over load, corner and rate before mismatch, against the
-       band's 1.35, or sits above the band. The nearest, hold_1, leaves the
-       band only at tt and 100 MHz below 2.5 fF, by up to 10 mV, and its
-       0.8 V setting is out of band.
+       far flatter from 1.75 fF to 5.6 fF. In the fifth round the held
+       cut-off hold_7 reaches 1.75 fF to 6.5 fF at both settings, tt and
+       ss, 10 and 100 MHz and 20 ps to 200 ps edges, nominally, but 3 of
+       40 mismatch samples at 2 fF leave the band, and it is not drawn yet
+       (W1 to W6 below).
        The routed block and its check are built (see R11 and R14).
        *Open.*
    * - R16

@@ -535,6 +535,19 @@ namespace eval study {
     }
 
     # Return the least and greatest of a list of numbers
+    # Pick the loads of the grid from low to high, spelled as in the grid
+    # The runner's results are keyed by the grid's spelling, such as 6.50,
+    # so a load rewritten by expr as 6.5 would find no swings.
+    proc loads_between {loads low high} {
+        set inside {}
+        foreach load $loads {
+            if {$load >= $low && $load <= $high} {
+                lappend inside $load
+            }
+        }
+        return $inside
+    }
+
     proc extremes {values} {
         if {[llength $values] == 0} {
             error "no values to take the extremes of"

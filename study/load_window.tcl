@@ -388,7 +388,7 @@ for {set round 0} {$round <= $limit} {incr round} {
             continue
         }
         lassign $ends low high
-        set inside [lmap load $loads {expr {$load >= $low && $load <= $high ? $load : [continue]}}]
+        set inside [study::loads_between $loads $low $high]
         if {![point_good $name 0v8 $low]} {
             set low [lindex $inside 1]
             set settled 0

@@ -171,6 +171,19 @@ check "a sweep with samples stops the runner" {$code != 0 && [string match "*tak
 lassign [study_exec tclsh [file join study load_window.tcl] -first both -runs $study_scratch/runs] code output
 check "a garbled first level stops the runner" {$code != 0 && [string match "*-first takes unchanged or candidate*" $output]} $output
 
+# Loads of the grid between two ends, kept as the grid spells them
+puts "study: loads between the ends"
+set between [study::loads_between {1.75 2.00 6.50 7.00} 2.00 6.50]
+check "the loads between the ends keep the grid's spelling" {$between eq {2.00 6.50}} $between
+set between [study::loads_between {1.75 2.00 6.50 7.00} 6.50 6.50]
+check "a window of one load holds that load" {$between eq {6.50}} $between
+set between [study::loads_between {1.75 2.00 6.50 7.00} 2.01 6.49]
+check "ends just inside a load's neighbours leave it out" {$between eq {}} $between
+set between [study::loads_between {1.75 2.00 6.50 7.00} 1.99 6.51]
+check "ends just outside two loads take both in" {$between eq {2.00 6.50}} $between
+set between [study::loads_between {1.75 2.00} 2.50 3.00]
+check "ends past the grid hold no load" {$between eq {}} $between
+
 # Loads stated as inputs by kind plus wire
 puts "study: loads as inputs"
 set ways [study::as_inputs 5.60]

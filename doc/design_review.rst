@@ -4,7 +4,7 @@ Design review
 The plan of the kit went through one round of review before the first cell
 was drawn, a second set of cases was raised against the plan later, the
 rule on loads and fanout of its third version had a review of its own, and
-the change chosen to widen the load window was reviewed once.
+each change chosen to widen the load window was reviewed once.
 This page lists every finding with the test or run that covers it. Where
 that test does not exist yet, the row says so and names the step of the
 plan that builds it. Rows marked *open* have a matching row in
@@ -365,3 +365,120 @@ evaluation, and the clamp added no dependence of the supply charge on the
 data. The review's verdict is that clamp_3 is not drawn as it is: the
 follower is re-centred and re-sized first, and the study is run again with
 mismatch and the edge sweep.
+
+Review of the held cut-off
+--------------------------
+
+The change that the Load-window study takes forward, hold_7, was reviewed
+once against the requirements and the revised plan. The review ran about
+200 ngspice decks of the study's form in its own scratch folder, with hold_7
+as the first level and 50 ps edges unless stated, and read the edge cases
+from the study's runs. Its decks were scratch runs and are not kept in the
+project, so the figures here are the review's own. W5 and W7 are partly
+reasoned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Mismatch takes the 0.4 V swing out at both ends of the band. With
+       30 samples, 12 rise above 0.46 V at tt, 100 MHz and 1.75 fF (up to
+       0.471 V), and 10 fall below 0.34 V at ss, 10 MHz and 5.6 fF (down to
+       0.327 V). Each side's level is set by its own sense PMOS and diode,
+       whose areas of 0.09 um2 to 0.13 um2 give 6 mV to 7 mV per sigma, and
+       the swings with X low and with X_N low differ by up to 30 mV.
+     - high
+     - Make the sense and diode devices about four times larger in area,
+       shrink the nominal spread until about 30 mV fits at each end, and
+       run the study again with 30 samples.
+     - The study's own run (Load-window study, section Mismatch) finds 3
+       of 40 samples out at 2 fF. Not fixed. *Open.*
+   * - W2
+     - Raising SEL does not take effect in the next evaluation. At SEL
+       high the lifted node is no longer precharged, and the diodes' source
+       switch stays on and joins it to both outputs, so the first 0.8 V
+       evaluation gives 0.586 V to 0.684 V and the swing settles after four
+       or five. The study's 0.8 V figures at ss include this settling from
+       the start of each deck.
+     - high
+     - Open the diodes' path at SEL high, keep the lifted node defined at
+       both settings, and run a bench that switches SEL while the row is
+       clocked.
+     - Not built. *Open.*
+   * - W3
+     - Under mismatch the supply charge depends on the data. In samples 1
+       to 3 the energy with X = 1 less that with X = 0 is -0.09 fJ,
+       0.26 fJ and 0.25 fJ, against 0.012 fJ or less for the unchanged XOR,
+       and over 30 samples the spread over the four data pairs averages
+       0.45% and reaches 1.34%, against at most 0.28% over 10 samples of
+       the unchanged XOR.
+     - high
+     - As for W1, and add a mismatch case to the energy bench.
+     - Not built. *Open.*
+   * - W4
+     - A capacitor stands in for the heavy end. Driving a real hold_7 B
+       input plus 0.93 fF gives 0.376 V to 0.381 V at ss and 100 MHz,
+       against 0.420 V to 0.422 V into 5.6 fF, and the B input's 4.67 fF was
+       measured with the unchanged driver.
+     - medium
+     - Run the window with driven inputs counted by kind, and measure the
+       input loads again with the changed cell.
+     - Not built. The window bench of a redrawn cell must drive gate
+       inputs at its heavy end. *Open.*
+   * - W5
+     - The swing creeps with the clock rate, the fault that R1 rejected. At
+       5.6 fF it is 0.420 V at 100 MHz and 0.352 V at 10 MHz at ss, because
+       the floating low output rises after the cut, from 0.675 V to
+       0.725 V.
+     - medium
+     - Hold the low output weakly after the cut instead of opening the
+       diodes' source.
+     - The Load-window study traces the same rise in hold_3. Not built.
+       *Open.*
+   * - W6
+     - The energy and the area are costly for what they buy. The lift
+       capacitor takes 12.2 fJ from the clock and the refill of the lifted
+       node 12.0 fJ, more than the whole unchanged XOR's 20.3 fJ, so the
+       0.4 V setting now costs more than the 0.8 V setting. C1b, its switch
+       and its reset stay drawn though unused.
+     - medium
+     - Remove the C1b path and size the lift against the window it buys.
+     - Listed as a miss in the Load-window study. *Open.*
+   * - W7
+     - The routed block's nets of up to 6.75 fF lie outside the window at
+       the 0.8 V setting, which ends at 6.5 fF, 0.683 V there without
+       mismatch.
+     - medium
+     - Split those nets or drive them with a _2 cell.
+     - The load-window rows of ``signoff/pending``. *Open.*
+   * - W8
+     - The runner dropped the 0.8 V swings at a window end that it had
+       moved, because it rewrote 6.50 as 6.5.
+     - low
+     - Keep the grid's spelling of each load.
+     - ``study::loads_between`` and its tests in
+       ``tests/test_study_window.tcl``. *Fixed.*
+   * - W9
+     - The plan gives 10 um of Metal2 as about 0.7 fF, where the study and
+       the checks use 0.93 fF.
+     - low
+     - Use one figure.
+     - The kit uses 0.093 fF per um from the tech LEF (DyCML gates,
+       section Ratings). The plan's figure is not used.
+
+The review also found that 20 ps and 200 ps edges move the swing by 4 mV or
+less, that the lifted node peaks at 1.33 V at tt and 1.19 V at ss, a forward
+bias of its junctions that the models hold and that is negligible, and that
+a first level loaded to the heavy end of its window moves the swing by
+1 mV or less. Its verdict is that hold_7 is not drawn as it is. A revised
+candidate needs a diode path that is open and a lifted node that is defined
+at SEL high, a low output that is held after the cut, larger sense and
+diode devices, and window, mismatch and energy rows measured with gate
+loads.
+

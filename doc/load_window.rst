@@ -700,7 +700,9 @@ With 20 ps, 50 ps and 200 ps edges the window search stepped on to 7.5 fF.
 The 0.4 V setting stayed in band at every load for both, hold_7 from
 0.342 V (ss, 10 MHz, 7.5 fF) to 0.455 V (tt, 100 MHz, 1.75 fF). The 0.8 V
 setting ends each window. It falls to 0.675 V at ss, 100 MHz and 7 fF for
-hold_7, and the edges move the swing by at most 4 mV anywhere.
+hold_7, and the edges move the swing by at most 4 mV anywhere. Its review
+found that these 0.8 V figures at ss include a settling of the lifted node
+from the start of each deck (finding W2 on the Design review page).
 
 ==========  ============  ================  ==========  ========  ========  ========
 Candidate   Window, fF    Heavy end         Added, um2  E 0.4 V   E 0.8 V   t90 ss
@@ -762,5 +764,5 @@ yet. Before it is drawn, its level has to move into the middle of the
 band, and its spread under mismatch at ss and 10 MHz has to shrink. Its
 cost, about 18 um2 and 2.4 times the energy per cycle, is far above what
 the window needs, which is listed as a miss. Its review is on the Design
-review page.
+review page, and its findings W1 to W9 keep it from being drawn as it is.
 

@@ -512,22 +512,22 @@ The table gives the lowest and highest 0.4 V swing in volts over the seven
 loads from 1.75 fF to 5.6 fF at each corner and rate, and the ratio of the
 highest swing to the lowest over all of them. The band's ratio is 1.35.
 
-==========  =============  =============  =============  =============  =====
-Candidate   tt 100MHz      tt 10MHz       ss 100MHz      ss 10MHz       Ratio
-==========  =============  =============  =============  =============  =====
-baseline    0.256 - 0.465  0.347 - 0.456  0.206 - 0.392  0.318 - 0.417  2.26
-surplus_1   0.718 - 0.743  0.625 - 0.633  0.642 - 0.675  0.549 - 0.557  1.35
-cut_1       0.600 - 0.646  0.574 - 0.592  0.441 - 0.585  0.500 - 0.511  1.46
-cut_2       0.576 - 0.614  0.556 - 0.578  0.373 - 0.560  0.488 - 0.502  1.65
-cut_3       0.604 - 0.649  0.577 - 0.593  0.441 - 0.593  0.501 - 0.512  1.47
-lift_1      0.540 - 0.618  0.526 - 0.580  0.462 - 0.559  0.466 - 0.503  1.34
-lift_2      0.502 - 0.588  0.488 - 0.561  0.426 - 0.531  0.436 - 0.491  1.38
-lift_3      0.464 - 0.559  0.452 - 0.539  0.389 - 0.505  0.405 - 0.476  1.44
-hold_1      0.409 - 0.470  0.378 - 0.434  0.365 - 0.436  0.345 - 0.391  1.36
-hold_2      0.407 - 0.453  0.365 - 0.400  0.354 - 0.421  0.332 - 0.361  1.36
-hold_3      0.453 - 0.482  0.412 - 0.439  0.392 - 0.449  0.358 - 0.382  1.35
-hold_4      0.475 - 0.497  0.437 - 0.461  0.409 - 0.464  0.380 - 0.401  1.31
-==========  =============  =============  =============  =============  =====
+==========  ==============  ==============  ==============  ==============  =====
+Candidate   tt 100MHz       tt 10MHz        ss 100MHz       ss 10MHz        Ratio
+==========  ==============  ==============  ==============  ==============  =====
+baseline    0.256 to 0.465  0.347 to 0.456  0.206 to 0.392  0.318 to 0.417  2.26
+surplus_1   0.718 to 0.743  0.625 to 0.633  0.642 to 0.675  0.549 to 0.557  1.35
+cut_1       0.600 to 0.646  0.574 to 0.592  0.441 to 0.585  0.500 to 0.511  1.46
+cut_2       0.576 to 0.614  0.556 to 0.578  0.373 to 0.560  0.488 to 0.502  1.65
+cut_3       0.604 to 0.649  0.577 to 0.593  0.441 to 0.593  0.501 to 0.512  1.47
+lift_1      0.540 to 0.618  0.526 to 0.580  0.462 to 0.559  0.466 to 0.503  1.34
+lift_2      0.502 to 0.588  0.488 to 0.561  0.426 to 0.531  0.436 to 0.491  1.38
+lift_3      0.464 to 0.559  0.452 to 0.539  0.389 to 0.505  0.405 to 0.476  1.44
+hold_1      0.409 to 0.470  0.378 to 0.434  0.365 to 0.436  0.345 to 0.391  1.36
+hold_2      0.407 to 0.453  0.365 to 0.400  0.354 to 0.421  0.332 to 0.361  1.36
+hold_3      0.453 to 0.482  0.412 to 0.439  0.392 to 0.449  0.358 to 0.382  1.35
+hold_4      0.475 to 0.497  0.437 to 0.461  0.409 to 0.464  0.380 to 0.401  1.31
+==========  ==============  ==============  ==============  ==============  =====
 
 The area is added to the cell, in um2, as in the first round. E is the
 energy per cycle in fJ at tt, 100 MHz and 2 fF, t90 the 90% evaluation time
@@ -535,22 +535,22 @@ at ss and 100 MHz in ns, at 2 fF since no candidate has a window. The last
 column is the range of the 0.8 V swing at 2 fF over both corners and rates,
 against the band of 0.68 V to 0.92 V.
 
-==========  ==========  ========  ========  ========  =============
+==========  ==========  ========  ========  ========  ==============
 Candidate   Added, um2  E 0.4 V   E 0.8 V   t90 ss    0.8 V, 2 fF
-==========  ==========  ========  ========  ========  =============
-baseline    0.00        20.31     27.59     2.046     0.757 - 0.851
-surplus_1   2.20        30.11     29.31     0.566     0.850 - 0.977
-cut_1       5.79        34.02     30.26     2.082     0.676 - 0.980
-cut_2       6.24        33.04     28.17     2.202     0.586 - 0.994
-cut_3       6.20        36.51     30.25     2.084     0.675 - 0.980
-lift_1      8.55        38.64     33.85     2.032     0.732 - 0.971
-lift_2      8.65        39.59     34.24     2.038     0.731 - 0.971
-lift_3      8.75        40.61     34.62     2.081     0.733 - 0.971
-hold_1      9.84        40.16     32.16     2.051     0.714 - 0.983
-hold_2      10.65       39.96     32.63     2.071     0.675 - 0.977
-hold_3      14.16       42.38     32.62     2.023     0.661 - 0.978
-hold_4      16.56       43.41     32.37     1.998     0.669 - 0.979
-==========  ==========  ========  ========  ========  =============
+==========  ==========  ========  ========  ========  ==============
+baseline    0.00        20.31     27.59     2.046     0.757 to 0.851
+surplus_1   2.20        30.11     29.31     0.566     0.850 to 0.977
+cut_1       5.79        34.02     30.26     2.082     0.676 to 0.980
+cut_2       6.24        33.04     28.17     2.202     0.586 to 0.994
+cut_3       6.20        36.51     30.25     2.084     0.675 to 0.980
+lift_1      8.55        38.64     33.85     2.032     0.732 to 0.971
+lift_2      8.65        39.59     34.24     2.038     0.731 to 0.971
+lift_3      8.75        40.61     34.62     2.081     0.733 to 0.971
+hold_1      9.84        40.16     32.16     2.051     0.714 to 0.983
+hold_2      10.65       39.96     32.63     2.071     0.675 to 0.977
+hold_3      14.16       42.38     32.62     2.023     0.661 to 0.978
+hold_4      16.56       43.41     32.37     1.998     0.669 to 0.979
+==========  ==========  ========  ========  ========  ==============
 
 On the drawing with pin access the baseline's window is 2.00 fF alone. At
 1.75 fF its highest swing at tt and 100 MHz is 0.465 V, and at 2.5 fF its
@@ -639,13 +639,13 @@ It made 128 runs in 337 s of wall time and 2003 s of user CPU time (plus
 those of the round's first run to the last digit, since its first level is
 the same XOR either way.
 
-==========  =============  =============  =============  =============  =====
-Candidate   tt 100MHz      tt 10MHz       ss 100MHz      ss 10MHz       Ratio
-==========  =============  =============  =============  =============  =====
-hold_1      0.416 - 0.467  0.375 - 0.431  0.385 - 0.442  0.345 - 0.392  1.35
-hold_3      0.455 - 0.478  0.409 - 0.437  0.424 - 0.456  0.360 - 0.384  1.33
-hold_4      0.474 - 0.491  0.436 - 0.461  0.443 - 0.470  0.383 - 0.405  1.28
-==========  =============  =============  =============  =============  =====
+==========  ==============  ==============  ==============  ==============  =====
+Candidate   tt 100MHz       tt 10MHz        ss 100MHz       ss 10MHz        Ratio
+==========  ==============  ==============  ==============  ==============  =====
+hold_1      0.416 to 0.467  0.375 to 0.431  0.385 to 0.442  0.345 to 0.392  1.35
+hold_3      0.455 to 0.478  0.409 to 0.437  0.424 to 0.456  0.360 to 0.384  1.33
+hold_4      0.474 to 0.491  0.436 to 0.461  0.443 to 0.470  0.383 to 0.405  1.28
+==========  ==============  ==============  ==============  ==============  =====
 
 Every spread narrows a little. hold_4's 1.28 is the narrowest of the study,
 but its swing is above the band at tt and 100 MHz at every load, and above it
@@ -683,13 +683,13 @@ with 20 ps, 50 ps and 200 ps edges, 396 runs in 1146 s and 6875 s (plus
 7 s, 12 s and 60 s of system time, as reported by GNU time), each on a
 machine that was running other simulations.
 
-==========  =============  =============  =============  =============  =====
-Candidate   tt 100MHz      tt 10MHz       ss 100MHz      ss 10MHz       Ratio
-==========  =============  =============  =============  =============  =====
-hold_5      0.453 - 0.466  0.413 - 0.436  0.431 - 0.446  0.363 - 0.383  1.28
-hold_6      0.442 - 0.458  0.399 - 0.419  0.423 - 0.436  0.348 - 0.366  1.32
-hold_7      0.441 - 0.455  0.400 - 0.422  0.420 - 0.433  0.351 - 0.371  1.30
-==========  =============  =============  =============  =============  =====
+==========  ==============  ==============  ==============  ==============  =====
+Candidate   tt 100MHz       tt 10MHz        ss 100MHz       ss 10MHz        Ratio
+==========  ==============  ==============  ==============  ==============  =====
+hold_5      0.453 to 0.466  0.413 to 0.436  0.431 to 0.446  0.363 to 0.383  1.28
+hold_6      0.442 to 0.458  0.399 to 0.419  0.423 to 0.436  0.348 to 0.366  1.32
+hold_7      0.441 to 0.455  0.400 to 0.422  0.420 to 0.433  0.351 to 0.371  1.30
+==========  ==============  ==============  ==============  ==============  =====
 
 The table gives the 0.4 V swing over 1.75 fF to 5.6 fF with 50 ps edges, as
 in the fourth round. hold_5 is above the band at tt and 100 MHz up to 4 fF.

@@ -174,15 +174,15 @@ caught the fall, so the swing still follows the charge, and the ss case
 ends the window at 2.50 fF. At the 0.8 V setting clamp_3 gave 0.726 V to
 0.831 V at 2 fF and 2.5 fF.
 
-To draw clamp_3 into the cell, you add two NMOS followers of 0.5 um by
-0.13 um, gate on VDD and source on X or X_N, and two PMOS of 0.6 um by
-0.13 um from VDD to each follower's drain, gate on SEL. The two drains must
-stay separate. A shared drain lets the high output feed the low one through
-both followers, and an earlier version of the candidate list that shared it
-left the clamp on at the 0.8 V setting. C1a doubles in length, from 0.13 um to 0.26 um. The
-followers and their switches must be matched between X and X_N like the
-rest of the network, and the redrawn cell must be extracted and run again,
-since the followers' diffusion adds to the capacitance of X and X_N.
+To draw clamp_3 into the cell, you add two NMOS followers of 0.5 um by 0.13
+um, gate on VDD and source on X or X_N, and two PMOS of 0.6 um by 0.13 um
+from VDD to each follower's drain, gate on SEL. The two drains must stay
+separate. A shared drain lets the high output feed the low one through both
+followers, and an earlier version of the candidate list that shared it left
+the clamp on at the 0.8 V setting. C1a doubles in length, from 0.13 um to
+0.26 um. The followers and their switches must be matched between X and X_N
+like the rest of the network, and the redrawn cell must be extracted and run
+again, since the followers' diffusion adds to the capacitance of X and X_N.
 
 Where the window falls short
 ----------------------------
@@ -474,11 +474,11 @@ the end of any window, so that the swing can be read at the heavy end too.
     tclsh study/load_window.tcl -jobs 3 -runs build/study4_hold -only hold_1,hold_2 -sweep -loads "1.75 2 2.5 3 4 5 5.6"
     tclsh study/load_window.tcl -jobs 7 -runs build/study4_hold2 -only hold_3,hold_4 -sweep -loads "1.75 2 2.5 3 4 5 5.6"
 
-The first made 160 ngspice runs in 289 s of wall time and 1523 s of user
-CPU time, the second 96 runs in 241 s and 1158 s, the third 72 runs in
-337 s and 783 s, and the fourth 64 runs in 135 s and 760 s (plus 18 s,
-16 s, 9 s and 8 s of system time, as reported by GNU time). ``-sweep`` runs the nominal cases of
-every load on the grid and takes no samples.
+The first made 160 ngspice runs in 289 s of wall time and 1523 s of user CPU
+time, the second 96 runs in 241 s and 1158 s, the third 72 runs in 337 s and
+783 s, and the fourth 64 runs in 135 s and 760 s (plus 18 s, 16 s, 9 s and 8
+s of system time, as reported by GNU time). ``-sweep`` runs the nominal
+cases of every load on the grid and takes no samples.
 
 New candidates
 ~~~~~~~~~~~~~~
@@ -559,52 +559,47 @@ lowest at ss and 100 MHz is 0.317 V. At 5.6 fF it falls to 0.206 V.
 * A stop at a level removes most of the load. surplus_1 moves by less than
   0.04 V from 1.75 fF to 5.6 fF at each corner and rate, and cut_1 by less
   than 0.05 V everywhere except at ss and 100 MHz. surplus_1's swing sits
-  far above the band, and it still moves by about 0.1 V between 100 MHz
-  and 10 MHz at each corner, so its stop creeps.
-* The sensed cut-off sets the level at the fall that the sense PMOS needs,
-  about 0.5 V of gate drive, plus the fall during the delay of the sense,
-  the cut and the tail. A lighter load falls faster and overshoots more,
-  which gives cut_1 0.646 V at 1.75 fF against 0.600 V at 5.6 fF at tt and
-  100 MHz.
-* At ss and 100 MHz the heavy loads are still falling when the clock falls,
-  as in the baseline, so the cut family spreads most there. cut_2's longer
-  limiter makes this worse.
-* Lifting the sense sources, with a shorter limiter and a wider discharge
-  NMOS than cut_1's, lowers the highest swing at tt from 0.646 V to
-  0.559 V in lift_3. The spread over load and corner stays, 1.34 to 1.44,
-  so no lift variant lands inside the band. lift_3 comes nearest, 0.389 V
-  to 0.559 V.
-* hold_1 comes nearest to the band. Over the whole range from 1.75 fF to
-  5.6 fF its swing stays within 0.345 V to 0.470 V, and it leaves the band
-  only at tt and 100 MHz, at 1.75 fF and 2 fF, by up to 10 mV. Its ratio
-  of 1.36 is still above the band's 1.35, before mismatch and the 20 ps
-  and 200 ps edges. The wider diodes of hold_2 lower the swings by 2 mV
-  to 34 mV and put ss at 10 MHz below the band from 5 fF on.
-* A stiffer lifted node narrows the spread but raises the level. hold_4
-  spreads least, 1.31, from 0.380 V to 0.497 V, and hold_3 spreads 1.35
-  from 0.358 V to 0.482 V. hold_3 leaves the band at tt and 100 MHz up
-  to 4 fF, and hold_4 there at every load and also at tt and 10 MHz and at
-  ss and 100 MHz below 3 fF. Widening
-  the diodes lowers the level but widens the spread again, so this family
-  has not yet given the band's ratio at the band's level. Its added area,
-  10 um2 to 17 um2, is 14% to 23% of the cell.
-* The larger C1a puts the 0.8 V setting out of band, up to 0.98 V at tt,
-  because C1a and C1b then share more charge with the output. A design
-  with a stop would need C1b switched off at the 0.4 V setting or the
-  stop used at both settings.
-* Every stop costs energy, 30 fJ to 41 fJ at the 0.4 V setting against
-  20.3 fJ, and no run here separates the cost of the larger swing from
-  that of the sense and the cut.
+  far above the band, and it still moves by about 0.1 V between 100 MHz and
+  10 MHz at each corner, so its stop creeps. * The sensed cut-off ends the
+  fall once the sense PMOS, whose gate drive is the fall itself, has charged
+  the sense node, and the output goes on falling during the delay of the
+  sense, the cut and the tail. A lighter load falls faster and overshoots
+  more, which gives cut_1 0.646 V at 1.75 fF against 0.600 V at 5.6 fF at tt
+  and 100 MHz. * At ss and 100 MHz the heavy loads are still falling when
+  the clock falls, as in the baseline, so the cut family spreads most there.
+  cut_2's longer limiter makes this worse. * Lifting the sense sources, with
+  a shorter limiter and a wider discharge NMOS than cut_1's, lowers the
+  highest swing at tt from 0.646 V to 0.559 V in lift_3. The spread over
+  load and corner stays, 1.34 to 1.44, so no lift variant lands inside the
+  band. lift_3 comes nearest, 0.389 V to 0.559 V. * hold_1 comes nearest to
+  the band. Over the whole range from 1.75 fF to 5.6 fF its swing stays
+  within 0.345 V to 0.470 V, and it leaves the band only at tt and 100 MHz,
+  at 1.75 fF and 2 fF, by up to 10 mV. Its ratio of 1.36 is still above the
+  band's 1.35, before mismatch and the 20 ps and 200 ps edges. The wider
+  diodes of hold_2 lower the swings by 2 mV to 34 mV and put ss at 10 MHz
+  below the band from 5 fF on. * A stiffer lifted node narrows the spread
+  but raises the level. hold_4 spreads least, 1.31, from 0.380 V to 0.497 V,
+  and hold_3 spreads 1.35 from 0.358 V to 0.482 V. hold_3 leaves the band at
+  tt and 100 MHz up to 4 fF, and hold_4 there at every load and also at tt
+  and 10 MHz and at ss and 100 MHz below 3 fF. Widening the diodes lowers
+  the level but widens the spread again, so this family has not yet given
+  the band's ratio at the band's level. Its added area, 10 um2 to 17 um2, is
+  14% to 23% of the cell. * The larger C1a puts the 0.8 V setting out of
+  band, up to 0.98 V at tt, because C1a and C1b then share more charge with
+  the output. A design with a stop would need C1b left off at the 0.8 V
+  setting or the stop used at both settings. * Every stop costs energy, 30
+  fJ to 41 fJ at the 0.4 V setting against 20.3 fJ, and no run here
+  separates the cost of the larger swing from that of the sense and the cut.
 
 A copy of the runner's deck for lift_3 at tt, 100 MHz and 2 fF
 (``build/study4_lift/lift_3/0v4_tt_100mhz_2.00/run.sp``), with the
 candidate's inner nodes written out, shows where its 0.545 V comes from in
-the evaluation that starts at 17.5 ns. The sense node starts to rise when the falling output
-is at 1.12 V, the switch in series with Q1 is off 0.32 ns later with the
-output at 0.79 V, and the output then falls another 0.13 V to 0.65 V as the
-tail, which carried the current 0.25 V below it, rises to meet it. Both
-parts grow as the load gets lighter, the first with the faster fall and the
-second with the smaller share of the output's capacitance.
+the evaluation that starts at 17.5 ns. The sense node starts to rise when
+the falling output is at 1.12 V, the switch in series with Q1 is off 0.32 ns
+later with the output at 0.79 V, and the output then falls another 0.13 V to
+0.65 V as the tail, which carried the current 0.25 V below it, rises to meet
+it. Both parts grow as the load gets lighter, the first with the faster fall
+and the second with the smaller share of the output's capacitance.
 
 The same kind of copy for hold_1 at tt, 100 MHz, 2 fF and 5.6 fF shows why
 its diodes hold little. The lifted node reaches 1.52 V as the output starts
@@ -614,17 +609,17 @@ with the output at 0.77 V and 0.83 V, and the output then falls by about
 0.03 V more, so the cut's timing, not the diodes, still sets most of the
 0.05 V between the two loads.
 
-At 10 MHz the cut leaves the low output floating, and it rises again. A
-copy of hold_3's deck at tt, 10 MHz and 2 fF
-(``build/study4_hold2/hold_3/0v4_tt_10mhz_2.00/run.sp``) shows the low output
-at 0.703 V when the switch turns off. It rises by 28 mV in the next 1.4 ns
-and by 61 mV by the end of the evaluation, together with the tail. The tail
-is joined to the low output through the conducting side of the network, and
-it is charged from the high output through the side whose gate sits at the
-low input level, the partly-on pair of a second-level gate that the plan
-describes (DyCML cell kit for SG13G2, section Cascading). Any cut that leaves the low output floating inherits
-this rise, and it is most of the difference between the 100 MHz and 10 MHz
-columns above.
+At 10 MHz the cut leaves the low output floating, and it rises again. A copy
+of hold_3's deck at tt, 10 MHz and 2 fF
+(``build/study4_hold2/hold_3/0v4_tt_10mhz_2.00/run.sp``) shows the low
+output at 0.703 V when the switch turns off. It rises by 28 mV in the next
+1.4 ns and by 61 mV by the end of the evaluation, together with the tail.
+The tail is joined to the low output through the conducting side of the
+network, and it is charged from the high output through the side whose gate
+sits at the low input level, the partly-on pair of a second-level gate that
+the plan describes (DyCML cell kit for SG13G2, section Cascading). Any cut
+that leaves the low output floating inherits this rise, and it is most of
+the difference between the 100 MHz and 10 MHz columns above.
 
 In a block built from a changed cell, the first level would be the changed
 cell too, so its gates would give the cell under test their own swing. The
@@ -756,13 +751,13 @@ The chosen change
 ~~~~~~~~~~~~~~~~~
 
 hold_7 is the change to take forward. hold_6 and hold_7 are the only
-candidates of the five rounds whose window reaches one B input plus 10 um
-of Metal2, at both settings, both corners, both rates and the three edges,
-with the first level built from the same cell. hold_7 reaches 0.5 fF
-further for 0.07 um2 and 1.6 fJ more. Its window is nominal, and it is not drawn
-yet. Before it is drawn, its level has to move into the middle of the
-band, and its spread under mismatch at ss and 10 MHz has to shrink. Its
-cost, about 18 um2 and 2.4 times the energy per cycle, is far above what
-the window needs, which is listed as a miss. Its review is on the Design
-review page, and its findings W1 to W9 keep it from being drawn as it is.
+candidates of the five rounds whose window reaches one B input plus 10 um of
+Metal2, at both settings, both corners, both rates and the three edges, with
+the first level built from the same cell. hold_7 reaches 0.5 fF further for
+0.07 um2 and 1.6 fJ more. Its window is nominal, and it is not drawn yet.
+Before it is drawn, its level has to move into the middle of the band, and
+its spread under mismatch at ss and 10 MHz has to shrink. Its cost, about 18
+um2 and 2.4 times the energy per cycle, is far above what the window needs,
+which is listed as a miss. Its review is on the Design review page, and its
+findings W1 to W9 keep it from being drawn as it is.
 

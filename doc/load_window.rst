@@ -560,36 +560,39 @@ lowest at ss and 100 MHz is 0.317 V. At 5.6 fF it falls to 0.206 V.
   0.04 V from 1.75 fF to 5.6 fF at each corner and rate, and cut_1 by less
   than 0.05 V everywhere except at ss and 100 MHz. surplus_1's swing sits
   far above the band, and it still moves by about 0.1 V between 100 MHz and
-  10 MHz at each corner, so its stop creeps. * The sensed cut-off ends the
-  fall once the sense PMOS, whose gate drive is the fall itself, has charged
-  the sense node, and the output goes on falling during the delay of the
-  sense, the cut and the tail. A lighter load falls faster and overshoots
-  more, which gives cut_1 0.646 V at 1.75 fF against 0.600 V at 5.6 fF at tt
-  and 100 MHz. * At ss and 100 MHz the heavy loads are still falling when
-  the clock falls, as in the baseline, so the cut family spreads most there.
-  cut_2's longer limiter makes this worse. * Lifting the sense sources, with
-  a shorter limiter and a wider discharge NMOS than cut_1's, lowers the
-  highest swing at tt from 0.646 V to 0.559 V in lift_3. The spread over
-  load and corner stays, 1.34 to 1.44, so no lift variant lands inside the
-  band. lift_3 comes nearest, 0.389 V to 0.559 V. * hold_1 comes nearest to
-  the band. Over the whole range from 1.75 fF to 5.6 fF its swing stays
-  within 0.345 V to 0.470 V, and it leaves the band only at tt and 100 MHz,
-  at 1.75 fF and 2 fF, by up to 10 mV. Its ratio of 1.36 is still above the
-  band's 1.35, before mismatch and the 20 ps and 200 ps edges. The wider
-  diodes of hold_2 lower the swings by 2 mV to 34 mV and put ss at 10 MHz
-  below the band from 5 fF on. * A stiffer lifted node narrows the spread
-  but raises the level. hold_4 spreads least, 1.31, from 0.380 V to 0.497 V,
-  and hold_3 spreads 1.35 from 0.358 V to 0.482 V. hold_3 leaves the band at
-  tt and 100 MHz up to 4 fF, and hold_4 there at every load and also at tt
-  and 10 MHz and at ss and 100 MHz below 3 fF. Widening the diodes lowers
-  the level but widens the spread again, so this family has not yet given
-  the band's ratio at the band's level. Its added area, 10 um2 to 17 um2, is
-  14% to 23% of the cell. * The larger C1a puts the 0.8 V setting out of
-  band, up to 0.98 V at tt, because C1a and C1b then share more charge with
-  the output. A design with a stop would need C1b left off at the 0.8 V
-  setting or the stop used at both settings. * Every stop costs energy, 30
-  fJ to 41 fJ at the 0.4 V setting against 20.3 fJ, and no run here
-  separates the cost of the larger swing from that of the sense and the cut.
+  10 MHz at each corner, so its stop creeps.
+* The sensed cut-off ends the fall once the sense PMOS, whose gate drive is
+  the fall itself, has charged the sense node, and the output goes on
+  falling during the delay of the sense, the cut and the tail. A lighter
+  load falls faster and overshoots more, which gives cut_1 0.646 V at 1.75
+  fF against 0.600 V at 5.6 fF at tt and 100 MHz.
+* At ss and 100 MHz the heavy loads are still falling when the clock falls,
+  as in the baseline, so the cut family spreads most there. cut_2's longer
+  limiter makes this worse.
+* Lifting the sense sources, with a shorter limiter and a wider discharge
+  NMOS than cut_1's, lowers the highest swing at tt from 0.646 V to 0.559 V
+  in lift_3. The spread over load and corner stays, 1.34 to 1.44, so no lift
+  variant lands inside the band. lift_3 comes nearest, 0.389 V to 0.559 V.
+* hold_1 comes nearest to the band. Over the whole range from 1.75 fF to 5.6
+  fF its swing stays within 0.345 V to 0.470 V, and it leaves the band only
+  at tt and 100 MHz, at 1.75 fF and 2 fF, by up to 10 mV. Its ratio of 1.36
+  is still above the band's 1.35, before mismatch and the 20 ps and 200 ps
+  edges. The wider diodes of hold_2 lower the swings by 2 mV to 34 mV and
+  put ss at 10 MHz below the band from 5 fF on.
+* A stiffer lifted node narrows the spread but raises the level. hold_4
+  spreads least, 1.31, from 0.380 V to 0.497 V, and hold_3 spreads 1.35 from
+  0.358 V to 0.482 V. hold_3 leaves the band at tt and 100 MHz up to 4 fF,
+  and hold_4 there at every load and also at tt and 10 MHz and at ss and 100
+  MHz below 3 fF. Widening the diodes lowers the level but widens the spread
+  again, so this family has not yet given the band's ratio at the band's
+  level. Its added area, 10 um2 to 17 um2, is 14% to 23% of the cell.
+* The larger C1a puts the 0.8 V setting out of band, up to 0.98 V at tt,
+  because C1a and C1b then share more charge with the output. A design with
+  a stop would need C1b left off at the 0.8 V setting or the stop used at
+  both settings.
+* Every stop costs energy, 30 fJ to 41 fJ at the 0.4 V setting against 20.3
+  fJ, and no run here separates the cost of the larger swing from that of
+  the sense and the cut.
 
 A copy of the runner's deck for lift_3 at tt, 100 MHz and 2 fF
 (``build/study4_lift/lift_3/0v4_tt_100mhz_2.00/run.sp``), with the

@@ -226,6 +226,15 @@ study::candidate surplus surplus_1 "C1a w=1.5u l=1u" {{size @c1a w 1.5u l 1u}}
 # NMOS on it discharges the gate of a switch in series with Q1. A long NMOS
 # with its gate on VDD limits the tail current, so that the fall is slow
 # enough for the sense to act. C1a is large, so that D stays low.
+proc cut_path {discharge limiter} {
+    global nmos pmos
+    return [list \
+        [list add "XSR sense clk_n VSS VSS $nmos w=0.15u l=0.13u"] \
+        [list add "XGP cut clk_i VDD VDD $pmos w=0.3u l=0.13u"] \
+        [list add "XGN cut sense VSS VSS $nmos $discharge"] \
+        [list add "XCS tail_cut cut tail_limit VSS $nmos w=0.3u l=0.13u"] \
+        [list add "XCL tail_limit VDD d VSS $nmos $limiter"]]
+}
 foreach {name limiter discharge} {
     cut_1 {w=0.15u l=3u} {w=0.5u l=0.13u}
     cut_2 {w=0.15u l=6u} {w=0.5u l=0.13u}
@@ -235,11 +244,7 @@ foreach {name limiter discharge} {
         [list add "XSP1 sense X sense_p VDD $pmos w=1u l=0.13u"] \
         [list add "XSP2 sense X_N sense_p VDD $pmos w=1u l=0.13u"] \
         [list add "XSW sense_p SEL VDD VDD $pmos w=0.5u l=0.13u"] \
-        [list add "XSR sense clk_n VSS VSS $nmos w=0.15u l=0.13u"] \
-        [list add "XGP cut clk_i VDD VDD $pmos w=0.3u l=0.13u"] \
-        [list add "XGN cut sense VSS VSS $nmos $discharge"] \
-        [list add "XCS tail_cut cut tail_limit VSS $nmos w=0.3u l=0.13u"] \
-        [list add "XCL tail_limit VDD d VSS $nmos $limiter"] \
+        {*}[cut_path $discharge $limiter] \
         [list move @q1 d tail_cut] \
         [list size @c1a w 1.5u l 1u]]
 }
@@ -248,23 +253,24 @@ foreach {name limiter discharge} {
 # is precharged to VDD and lifted by a PMOS capacitor from clk_i as the gate
 # evaluates, so that the sense conducts after a smaller fall. An NMOS
 # capacitor holds the lifted node. The tail limiter is shorter than in cut_1.
+proc lifted_sense {lift_width lift_length hold_width} {
+    global nmos pmos
+    return [list \
+        [list add "XSP1 sense X lift VDD $pmos w=1u l=0.13u"] \
+        [list add "XSP2 sense X_N lift VDD $pmos w=1u l=0.13u"] \
+        [list add "XLP lift clk_i sense_p VDD $pmos w=0.3u l=0.13u"] \
+        [list add "XSW sense_p SEL VDD VDD $pmos w=0.5u l=0.13u"] \
+        [list add "XLC lift clk_i lift VDD $pmos w=$lift_width l=$lift_length"] \
+        [list add "XLH VSS lift VSS VSS $nmos w=$hold_width l=0.6u"]]
+}
 foreach {name lift_length} {
     lift_1 0.3u
     lift_2 0.4u
     lift_3 0.5u
 } {
     study::candidate lift $name "lift capacitor w=1u l=$lift_length, tail limiter w=0.15u l=2u, discharge NMOS w=1u, C1a w=1.5u l=1u" [list \
-        [list add "XSP1 sense X lift VDD $pmos w=1u l=0.13u"] \
-        [list add "XSP2 sense X_N lift VDD $pmos w=1u l=0.13u"] \
-        [list add "XLP lift clk_i sense_p VDD $pmos w=0.3u l=0.13u"] \
-        [list add "XSW sense_p SEL VDD VDD $pmos w=0.5u l=0.13u"] \
-        [list add "XLC lift clk_i lift VDD $pmos w=1u l=$lift_length"] \
-        [list add "XLH VSS lift VSS VSS $nmos w=1u l=0.6u"] \
-        [list add "XSR sense clk_n VSS VSS $nmos w=0.15u l=0.13u"] \
-        [list add "XGP cut clk_i VDD VDD $pmos w=0.3u l=0.13u"] \
-        [list add "XGN cut sense VSS VSS $nmos w=1u l=0.13u"] \
-        [list add "XCS tail_cut cut tail_limit VSS $nmos w=0.3u l=0.13u"] \
-        [list add "XCL tail_limit VDD d VSS $nmos w=0.15u l=2u"] \
+        {*}[lifted_sense 1u $lift_length 1u] \
+        {*}[cut_path {w=1u l=0.13u} {w=0.15u l=2u}] \
         [list move @q1 d tail_cut] \
         [list size @c1a w 1.5u l 1u]]
 }
@@ -278,17 +284,8 @@ foreach {name lift_length} {
 proc hold_edits {diode_width lift_width hold_width} {
     global nmos pmos
     return [list \
-        [list add "XSP1 sense X lift VDD $pmos w=1u l=0.13u"] \
-        [list add "XSP2 sense X_N lift VDD $pmos w=1u l=0.13u"] \
-        [list add "XLP lift clk_i sense_p VDD $pmos w=0.3u l=0.13u"] \
-        [list add "XSW sense_p SEL VDD VDD $pmos w=0.5u l=0.13u"] \
-        [list add "XLC lift clk_i lift VDD $pmos w=$lift_width l=0.5u"] \
-        [list add "XLH VSS lift VSS VSS $nmos w=$hold_width l=0.6u"] \
-        [list add "XSR sense clk_n VSS VSS $nmos w=0.15u l=0.13u"] \
-        [list add "XGP cut clk_i VDD VDD $pmos w=0.3u l=0.13u"] \
-        [list add "XGN cut sense VSS VSS $nmos w=1u l=0.13u"] \
-        [list add "XCS tail_cut cut tail_limit VSS $nmos w=0.3u l=0.13u"] \
-        [list add "XCL tail_limit VDD d VSS $nmos w=0.15u l=2u"] \
+        {*}[lifted_sense $lift_width 0.5u $hold_width] \
+        {*}[cut_path {w=1u l=0.13u} {w=0.15u l=2u}] \
         [list add "XDX X X diode VDD $pmos w=$diode_width l=0.13u"] \
         [list add "XDY X_N X_N diode VDD $pmos w=$diode_width l=0.13u"] \
         [list add "XDS diode sense lift VDD $pmos w=1u l=0.13u"] \

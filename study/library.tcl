@@ -534,7 +534,6 @@ namespace eval study {
         return [list [lindex $loads $low] [lindex $loads $high]]
     }
 
-    # Return the least and greatest of a list of numbers
     # Pick the loads of the grid from low to high, spelled as in the grid
     # The runner's results are keyed by the grid's spelling, such as 6.50,
     # so a load rewritten by expr as 6.5 would find no swings.
@@ -548,6 +547,7 @@ namespace eval study {
         return $inside
     }
 
+    # Return the least and greatest of a list of numbers
     proc extremes {values} {
         if {[llength $values] == 0} {
             error "no values to take the extremes of"

@@ -20,6 +20,13 @@ proc fail {message} {
 # setting, past the ends of the window too.
 # -first candidate makes the first level the candidate too, in place of
 # the unchanged XOR.
+# -sample_at ends runs the samples at the ends of the nominal window only,
+# and moves an end inward while one of its samples is out of band.
+# -heavy 1B+10um also runs a heavy end of gate inputs and wire, with the
+# same cases as the ends.
+# -split meters the energy of each part of the candidate, -charge_samples N
+# runs the energy at 2 fF over N samples, and -sel_switch changes SEL while
+# the gates are clocked.
 set jobs [char::cores]
 if {[info exists env(STUDY_JOBS)]} {
     set jobs $env(STUDY_JOBS)
@@ -34,10 +41,16 @@ set sample_corners {tt ss}
 set sample_edges {}
 set sweep 0
 set first unchanged
+set sample_at points
+set heavy {}
+set split 0
+set charge_samples 0
+set sel_switch 0
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set word [lindex $argv $i]
     switch -- $word {
-        -jobs - -only - -loads - -runs - -netlist - -edges - -samples - -sample_corners - -sample_edges - -first {
+        -jobs - -only - -loads - -runs - -netlist - -edges - -samples - -sample_corners - -sample_edges - -first -
+        -sample_at - -heavy - -charge_samples {
             incr i
             if {$i >= [llength $argv]} {
                 fail "$word needs a value"
@@ -54,10 +67,19 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
                 -sample_corners {set sample_corners $value}
                 -sample_edges {set sample_edges $value}
                 -first {set first $value}
+                -sample_at {set sample_at $value}
+                -heavy {set heavy $value}
+                -charge_samples {set charge_samples $value}
             }
         }
         -sweep {
             set sweep 1
+        }
+        -split {
+            set split 1
+        }
+        -sel_switch {
+            set sel_switch 1
         }
         default {
             fail "unknown argument $word"
@@ -102,6 +124,17 @@ if {$first ni {unchanged candidate}} {
 }
 if {$sweep && $samples > 0} {
     fail "-sweep runs nominal cases only and takes no samples"
+}
+if {$sample_at ni {points ends}} {
+    fail "-sample_at takes points or ends, not '$sample_at'"
+}
+if {$heavy ne ""} {
+    if {[catch {study::parse_load $heavy} point] || [dict get $point kind] ne "gates"} {
+        fail "-heavy takes gate inputs and wire such as 1B+10um, not '$heavy'"
+    }
+}
+if {![string is integer -strict $charge_samples] || $charge_samples < 0} {
+    fail "the number of charge samples must be a whole number, not '$charge_samples'"
 }
 
 # Check the load grid, which must hold the 2 fF anchor
@@ -149,15 +182,28 @@ file mkdir $runs
 set runs [file normalize $runs]
 set text [study::read_file $netlist]
 set areas [dict create]
+set area_shares [dict create]
 foreach candidate $chosen {
     set name [dict get $candidate name]
     file mkdir [file join $runs $name]
     if {[catch {study::edit_netlist $text dycml_xor2_1 study_$name [dict get $candidate edits]} result]} {
         fail "candidate $name: $result"
     }
-    lassign $result subckt gate contacts
+    lassign $result subckt gate contacts shares
     char::write_file [file join $runs $name candidate.spice] $subckt
     dict set areas $name [list $gate $contacts]
+    dict set area_shares $name $shares
+
+    # Write the metered copy for the energy split
+    if {$split} {
+        if {![dict exists $study::meters $name]} {
+            fail "candidate $name has no meters for -split"
+        }
+        if {[catch {study::instrument $subckt study_$name study_${name}_meters [dict get $study::meters $name]} metered]} {
+            fail "candidate $name: $metered"
+        }
+        char::write_file [file join $runs $name meters.spice] $metered
+    }
 }
 
 # Cases of every load point, nominal first and samples second
@@ -165,6 +211,12 @@ set stages [study::case_stages {tt ss} {100mhz 10mhz} $edges $samples $sample_co
 set cases [concat {*}$stages]
 set results [dict create]
 set total_runs 0
+
+# Search on the nominal cases alone when the samples wait for the ends
+set search_stages $stages
+if {$sample_at eq "ends"} {
+    set search_stages [lrange $stages 0 0]
+}
 
 # Read a finished run's figures into the results
 proc record {run} {
@@ -182,7 +234,7 @@ proc record {run} {
         }
         dict set figures eval90 [dict get $found eval90_${setting}_ns]
     }
-    if {$key eq "tt_100mhz"} {
+    if {$corner eq "tt" && $rate eq "100mhz"} {
         set energy [study::figures $folder energy_$setting]
         if {![dict exists $energy energy_${setting}_fj]} {
             error "no energy figures"
@@ -196,9 +248,46 @@ proc record {run} {
         $finished $total $candidate $setting $key $load $least $greatest]
 }
 
+# Read a metered run's energy of each part, the mean over its cycles
+proc record_split {run} {
+    global results finished total
+    dict with run {}
+    set parts [dict create]
+    foreach part [concat total $meters] {
+        set file [expr {$part eq "total" ? "energy_$setting" : "energy_${setting}_$part"}]
+        set found [study::figures $folder $file]
+        set key [expr {$part eq "total" ? "energy_${setting}_fj" : "energy_${setting}_${part}_fj"}]
+        if {![dict exists $found $key]} {
+            error "no energy figures for $part"
+        }
+        dict set parts $part [study::mean [dict get $found $key]]
+    }
+    dict set results $candidate split $setting $rate $parts
+    incr finished
+    puts [format "load_window: %3d/%d %-14s split %s %-6s total %.2f fJ" \
+        $finished $total $candidate $setting $rate [dict get $parts total]]
+}
+
+# Read the swings of a run that changes SEL while clocked
+proc record_sel {run} {
+    global results finished total
+    dict with run {}
+    set found [study::figures $folder window_${setting}_sel]
+    if {![dict exists $found window_swing_$setting]} {
+        error "no swings of the SEL change"
+    }
+    set judged [study::judge_sel_switch [dict get $found window_swing_$setting] $setting]
+    dict set results $candidate sel $corner $judged
+    incr finished
+    puts [format "load_window: %3d/%d %-14s SEL change at %s: %s" $finished $total $candidate $corner \
+        [expr {[dict get $judged out] == 0 ? "every evaluation in band" : "[dict get $judged out] evaluations out"}]]
+}
+
 # Record a run, naming its folder when its figures can't be read
 proc record_run {run} {
-    if {[catch {record $run} message]} {
+    set kind [expr {[dict exists $run kind] ? [dict get $run kind] : "window"}]
+    set recorder [dict get {window record split record_split sel record_sel} $kind]
+    if {[catch {$recorder $run} message]} {
         error "run [dict get $run folder]: $message"
     }
 }
@@ -222,9 +311,6 @@ proc queue_point {name setting load {stage all}} {
     foreach case $wanted {
         dict with case {}
         set folder [file join $runs $name ${setting}_${key}_$load]
-        if {$key eq [join [list $corner $rate] _]} {
-            set folder [file join $runs $name ${setting}_${corner}_${rate}_$load]
-        }
         set text [study::deck $corner $setting $rate $load \
             [file normalize $::netlist] [file join $runs $name candidate.spice] study_$name $edge $sample $::first]
         if {[catch {char::prepare_run $folder $text} message]} {
@@ -260,9 +346,11 @@ proc point_swings {name setting load} {
 }
 
 # Judge one load point: bad, good or the first stage still to run
-proc point_state {name setting load} {
-    global stages
-    study::point_state [case_swings $name $setting $load] $stages $setting
+# The search judges on its own stages, which may leave the samples out.
+proc point_state {name setting load {which search}} {
+    global stages search_stages
+    set list [expr {$which eq "search" ? $search_stages : $stages}]
+    study::point_state [case_swings $name $setting $load] $list $setting
 }
 
 # Check that every case of a point is in the band of its setting
@@ -406,6 +494,149 @@ for {set round 0} {$round <= $limit} {incr round} {
 if {!$settled} {
     fail "the 0.8 V ends did not settle in $limit rounds"
 }
+
+# Run the samples at the ends, moving an end in while a sample is out
+# Every sample case of a stage runs before the end is judged, so the count
+# of cases out at each end tried is known.
+set tried [dict create]
+if {$sample_at eq "ends" && $samples > 0} {
+    for {set round 0} {$round <= $limit} {incr round} {
+        set list {}
+        foreach name $names {
+            set ends [dict get $windows $name]
+            foreach load [lsort -unique $ends] {
+                dict set tried $name $load 1
+                foreach setting {0v4 0v8} {
+                    set state [point_state $name $setting $load all]
+                    if {$state ni {good bad}} {
+                        lappend list {*}[queue_point $name $setting $load $state]
+                    }
+                }
+            }
+        }
+        if {[llength $list] > 0} {
+            run_all $list
+            continue
+        }
+        set settled 1
+        foreach name $names {
+            set ends [dict get $windows $name]
+            if {[llength $ends] == 0} {
+                continue
+            }
+            lassign $ends low high
+            set inside [study::loads_between $loads $low $high]
+            set low_bad [expr {"bad" in [lmap setting {0v4 0v8} {point_state $name $setting $low all}]}]
+            set high_bad [expr {"bad" in [lmap setting {0v4 0v8} {point_state $name $setting $high all}]}]
+            if {!$low_bad && !$high_bad} {
+                continue
+            }
+            set settled 0
+            if {$low_bad} {
+                set inside [lrange $inside 1 end]
+            }
+            if {$high_bad} {
+                set inside [lrange $inside 0 end-1]
+            }
+            if {$anchor ni $inside} {
+                dict set windows $name {}
+            } else {
+                dict set windows $name [list [lindex $inside 0] [lindex $inside end]]
+            }
+        }
+        if {$settled} {
+            break
+        }
+    }
+    if {!$settled} {
+        fail "the sampled ends did not settle in $limit rounds"
+    }
+}
+
+# Run the heavy end of gate inputs at both settings, stage by stage
+if {$heavy ne ""} {
+    while 1 {
+        set list {}
+        foreach name $names {
+            foreach setting {0v4 0v8} {
+                set state [point_state $name $setting $heavy all]
+                if {$state ni {good bad}} {
+                    lappend list {*}[queue_point $name $setting $heavy $state]
+                }
+            }
+        }
+        if {[llength $list] == 0} {
+            break
+        }
+        run_all $list
+    }
+}
+
+# Meter the energy of each part at tt and 2 fF, both settings and rates
+if {$split} {
+    set list {}
+    foreach name $names {
+        set meters [lmap meter [dict get $study::meters $name] {lindex $meter 0}]
+        foreach setting {0v4 0v8} {
+            foreach rate {100mhz 10mhz} {
+                set folder [file join $runs $name split_${setting}_$rate]
+                set options [dict create meter_cell study_${name}_meters \
+                    meter_file [file join $runs $name meters.spice] meters $meters]
+                set text [study::deck tt $setting $rate $anchor $netlist [file join $runs $name candidate.spice] \
+                    study_$name $study::reference_edge 0 $first $options]
+                if {[catch {char::prepare_run $folder $text} message]} {
+                    fail "run $folder: $message"
+                }
+                lappend list [dict create kind split candidate $name setting $setting rate $rate \
+                    folder $folder meters $meters]
+            }
+        }
+    }
+    run_all $list
+}
+
+# Take the energy at tt, 100 MHz and 2 fF over the charge samples
+if {$charge_samples > 0} {
+    set list {}
+    foreach name $names {
+        foreach setting {0v4 0v8} {
+            for {set sample 1} {$sample <= $charge_samples} {incr sample} {
+                set key [study::case_key tt 100mhz $study::reference_edge $sample]
+                if {[dict exists $results $name $setting $anchor $key energy]} {
+                    continue
+                }
+                set folder [file join $runs $name ${setting}_${key}_$anchor]
+                set text [study::deck tt $setting 100mhz $anchor $netlist [file join $runs $name candidate.spice] \
+                    study_$name $study::reference_edge $sample $first]
+                if {[catch {char::prepare_run $folder $text} message]} {
+                    fail "run $folder: $message"
+                }
+                lappend list [dict create candidate $name corner tt rate 100mhz key $key \
+                    setting $setting load $anchor folder $folder]
+            }
+        }
+    }
+    if {[llength $list] > 0} {
+        run_all $list
+    }
+}
+
+# Change SEL while clocked at tt and ss, 100 MHz and 2 fF
+if {$sel_switch} {
+    set list {}
+    foreach name $names {
+        foreach corner {tt ss} {
+            set folder [file join $runs $name sel_switch_$corner]
+            set text [study::deck $corner 0v4 100mhz $anchor $netlist [file join $runs $name candidate.spice] \
+                study_$name $study::reference_edge 0 $first [dict create sel_switch 1]]
+            if {[catch {char::prepare_run $folder $text} message]} {
+                fail "run $folder: $message"
+            }
+            lappend list [dict create kind sel candidate $name corner $corner setting 0v4 folder $folder]
+        }
+    }
+    run_all $list
+}
 set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
 # Summarise each candidate
@@ -495,6 +726,93 @@ foreach name $names {
         lappend ways "${a} A + ${b} B + $wire um"
     }
     lappend lines [format "%-14s up to %s fF: %s" $name [lindex $window 1] [join $ways " or "]]
+}
+# State the samples at each end tried and at the heavy end of gates
+set sampled_points [dict create]
+dict for {name points} $tried {
+    dict set sampled_points $name [dict keys $points]
+}
+if {$heavy ne ""} {
+    foreach name $names {
+        dict lappend sampled_points $name $heavy
+    }
+}
+if {[dict size $sampled_points] > 0} {
+    lappend lines "" [format "%-14s %-10s %-5s %-15s %-15s %s" candidate point setting nominal_V samples_V cases_out]
+}
+dict for {name points} $sampled_points {
+    foreach load $points {
+        foreach setting {0v4 0v8} {
+            set swings [case_swings $name $setting $load]
+            if {[dict size $swings] == 0} {
+                continue
+            }
+            set summary [study::point_summary $swings $setting]
+            set sample_text "not run"
+            if {[dict get $summary samples_run]} {
+                set sample_text [format "%.3f-%.3f" [dict get $summary sample_low] [dict get $summary sample_high]]
+            }
+            lappend lines [format "%-14s %-10s %-5s %.3f-%.3f     %-15s %d of %d" $name $load $setting \
+                [dict get $summary nominal_low] [dict get $summary nominal_high] $sample_text \
+                [dict get $summary out] [dict get $summary cases]]
+        }
+    }
+}
+
+# State the energy of each part
+if {$split} {
+    lappend lines ""
+    foreach name $names {
+        set meters [lmap meter [dict get $study::meters $name] {lindex $meter 0}]
+        lappend lines [format "%-14s %-12s %s" $name split_fJ [join [concat total $meters other] " "]]
+        foreach setting {0v4 0v8} {
+            foreach rate {100mhz 10mhz} {
+                set parts [dict get $results $name split $setting $rate]
+                set values [lmap part [concat total $meters] {format %.2f [dict get $parts $part]}]
+                set other [study::split_other $parts [dict get $study::meters $name]]
+                lappend lines [format "%-14s %-12s %s %.2f" $name ${setting}_$rate [join $values " "] $other]
+            }
+        }
+    }
+}
+
+# State the added area of each part
+lappend lines ""
+foreach name $names {
+    set parts [study::area_parts [dict get $area_shares $name] \
+        [expr {[dict exists $study::area_parts $name] ? [dict get $study::area_parts $name] : {}}]]
+    set words [lmap {part area} $parts {format "%s %.2f" $part $area}]
+    lappend lines [format "%-14s added um2 by part: %s" $name [expr {[llength $words] ? [join $words ", "] : "none"}]]
+}
+
+# State the spread of the supply charge over the data, over the samples
+if {$charge_samples > 0} {
+    lappend lines ""
+    foreach name $names {
+        foreach setting {0v4 0v8} {
+            set sets {}
+            for {set sample 1} {$sample <= $charge_samples} {incr sample} {
+                set key [study::case_key tt 100mhz $study::reference_edge $sample]
+                lappend sets [dict get $results $name $setting $anchor $key energy]
+            }
+            lassign [study::charge_spread $sets] mean worst
+            lappend lines [format "%-14s charge spread over the data at %s, %d samples: mean %.3f%%, worst %.3f%%" \
+                $name $setting $charge_samples $mean $worst]
+        }
+    }
+}
+
+# State the SEL change
+if {$sel_switch} {
+    lappend lines ""
+    foreach name $names {
+        foreach corner {tt ss} {
+            set judged [dict get $results $name sel $corner]
+            lappend lines [format "%-14s SEL change at %s: %s, first 0.8 V %.3f V, first 0.4 V after it %.3f V, %d out" \
+                $name $corner [join [lmap value [dict get $judged swings] {format %.3f $value}] " "] \
+                [dict get $judged first_changed] [dict get $judged first_back] [dict get $judged out]]
+        }
+    }
 }
 char::write_file [file join $runs summary.txt] "[join $lines \n]\n"
 char::write_file [file join $runs swings.txt] "[join $detail \n]\n"

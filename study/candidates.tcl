@@ -322,3 +322,182 @@ foreach {name diode_width lift_width} {
         [list add "XBY tail_limit SEL d VSS $nmos w=0.5u l=0.13u"] \
         [list connect @sel_switch g VSS]]
 }
+
+# Sixth round: the lift clock, lclk = NOR(clk_n, SEL), which follows clk_i
+# while SEL is low and stays low at the 0.8 V setting
+proc lift_clock {} {
+    global nmos pmos
+    return [list \
+        [list add "XKP1 lift_clock_stack SEL VDD VDD $pmos w=1.2u l=0.13u"] \
+        [list add "XKP2 lift_clock clk_n lift_clock_stack VDD $pmos w=1.2u l=0.13u"] \
+        [list add "XKN1 lift_clock clk_n VSS VSS $nmos w=0.3u l=0.13u"] \
+        [list add "XKN2 lift_clock SEL VSS VSS $nmos w=0.3u l=0.13u"]]
+}
+
+# Sixth round: the lifted node, refilled from VDD while the lift clock is
+# low, and the stop supply, which follows it through a PMOS on SEL and is
+# held at VSS at the 0.8 V setting
+proc stop_supply {lift hold} {
+    global nmos pmos
+    return [list \
+        {*}[lift_clock] \
+        [list add "XLP lift lift_clock VDD VDD $pmos w=0.3u l=0.13u"] \
+        [list add "XLC lift lift_clock lift VDD $pmos $lift"] \
+        [list add "XLH VSS lift VSS VSS $nmos $hold"] \
+        [list add "XSW stop_supply SEL lift VDD $pmos w=0.5u l=0.13u"] \
+        [list add "XSO stop_supply SEL VSS VSS $nmos w=0.15u l=0.13u"]]
+}
+
+# Sixth round: the sensed cut with the sense PMOS on the stop supply, the
+# sense held low and the limiter bypassed at the 0.8 V setting, and C1b
+# switched off or removed
+proc stop_cut {sense limiter {c1b off}} {
+    global nmos pmos
+    set edits [list \
+        [list add "XSP1 sense X stop_supply VDD $pmos $sense"] \
+        [list add "XSP2 sense X_N stop_supply VDD $pmos $sense"] \
+        {*}[cut_path {w=1u l=0.13u} $limiter] \
+        [list add "XSH sense SEL VSS VSS $nmos w=0.15u l=0.13u"] \
+        [list add "XBY tail_limit SEL d VSS $nmos w=0.5u l=0.13u"] \
+        [list size @q1 w 0.5u l 0.13u] \
+        [list move @q1 d tail_cut] \
+        [list size @c1a w 1.5u l 1u]]
+    if {$c1b eq "off"} {
+        lappend edits [list connect @sel_switch g VSS]
+    } else {
+        lappend edits [list remove @sel_switch] [list remove @c1b_reset] [list remove @c1b]
+    }
+    return $edits
+}
+
+# Sixth round: the diodes on the stop supply, whose source an inverter on
+# the sense node pulls to VSS once the sense trips
+proc stop_diodes {diode {switch w=1u} {pull_down l=0.13u}} {
+    global nmos pmos
+    return [list \
+        [list add "XDX X X diode VDD $pmos $diode"] \
+        [list add "XDY X_N X_N diode VDD $pmos $diode"] \
+        [list add "XDS diode sense stop_supply VDD $pmos $switch l=0.13u"] \
+        [list add "XDN diode sense VSS VSS $nmos w=0.15u $pull_down"]]
+}
+
+# Sixth round: held cut-offs with the SEL fixes, about four times the
+# sense and diode area of hold_7, and the diode source pulled down as the
+# keeper. A floating diode source discharged into the low output through
+# the open diodes, which was most of hold_7's rise at 10 MHz.
+foreach {name sense diode lift hold} {
+    keep_1 {w=2u l=0.26u} {w=1.4u l=0.26u} {w=1.7u l=0.5u} {w=8u l=0.6u}
+    keep_2 {w=4u l=0.13u} {w=2.8u l=0.13u} {w=1.7u l=0.5u} {w=8u l=0.6u}
+    keep_3 {w=4u l=0.13u} {w=1.4u l=0.26u} {w=1.7u l=0.5u} {w=8u l=0.6u}
+} {
+    study::candidate keep $name "sense PMOS $sense, diodes $diode, lift capacitor $lift, lift hold $hold, diodes pulled down after the trip" [list \
+        {*}[stop_supply $lift $hold] \
+        {*}[stop_cut $sense {w=0.15u l=2u}] \
+        {*}[stop_diodes $diode]]
+}
+
+# Sixth round: stops without diodes, trim_1 and trim_2 with a smaller
+# lifted node
+foreach {name sense lift hold} {
+    trim_1 {w=2u l=0.26u} {w=1u l=0.5u} {w=2u l=0.6u}
+    trim_2 {w=4u l=0.13u} {w=1u l=0.5u} {w=2u l=0.6u}
+    trim_3 {w=4u l=0.13u} {w=1.7u l=0.5u} {w=8u l=0.6u}
+} {
+    study::candidate trim $name "sense PMOS $sense, no diodes, lift capacitor $lift, lift hold $hold" [list \
+        {*}[stop_supply $lift $hold] \
+        {*}[stop_cut $sense {w=0.15u l=2u}]]
+}
+
+# Sixth round: a shorter tail limiter, so that ss at 100 MHz has fallen
+# when the clock falls, and a wider lift capacitor, so that the sense trips
+# higher. The diode switch is narrower and the pull-down slower, so that
+# the sense node charges sooner and the pull-down couples less into X.
+foreach {name lift limiter} {
+    keep_4 {w=3u l=0.5u} {w=0.15u l=1u}
+    keep_5 {w=2.5u l=0.5u} {w=0.15u l=1u}
+    keep_6 {w=4u l=0.5u} {w=0.15u l=0.6u}
+    keep_7 {w=4u l=0.5u} {w=0.15u l=1u}
+    keep_8 {w=3u l=0.5u} {w=0.15u l=0.6u}
+} {
+    study::candidate keep $name "sense PMOS w=4u l=0.13u, diodes w=2.8u l=0.13u, lift capacitor $lift, lift hold w=8u l=0.6u, tail limiter $limiter, diode switch w=0.5u, slow pull-down" [list \
+        {*}[stop_supply $lift {w=8u l=0.6u}] \
+        {*}[stop_cut {w=4u l=0.13u} $limiter] \
+        {*}[stop_diodes {w=2.8u l=0.13u} w=0.5u l=1u]]
+}
+
+# Sixth round: stops without diodes on the wider lift and shorter limiters
+foreach {name lift limiter} {
+    trim_4 {w=3u l=0.5u} {w=0.15u l=1u}
+    trim_5 {w=3u l=0.5u} {w=0.15u l=1.5u}
+} {
+    study::candidate trim $name "sense PMOS w=4u l=0.13u, no diodes, lift capacitor $lift, lift hold w=8u l=0.6u, tail limiter $limiter" [list \
+        {*}[stop_supply $lift {w=8u l=0.6u}] \
+        {*}[stop_cut {w=4u l=0.13u} $limiter]]
+}
+
+# Sixth round: name the devices whose supply the energy split meters
+study::role clock_first CLK {VDD clk_n}
+study::role clock_second clk_n {VDD clk_i}
+study::role precharge_x clk_i {VDD X}
+study::role precharge_x_n clk_i {VDD X_N}
+study::role latch_x X_N {VDD X}
+study::role latch_x_n X {VDD X_N}
+study::role c1b VDD {e e}
+study::role c1b_reset clk_n {VSS e}
+
+# Meter the clock and the output restore of every gate
+set gate_meters {
+    {clock VDD {@clock_first @clock_second} net}
+    {restore VDD {@precharge_x @precharge_x_n @latch_x @latch_x_n} net}
+}
+study::set_meters baseline $gate_meters
+
+# Meter hold_7's lift, refill, sense, diodes and switch
+# The lift capacitor takes its charge from the clock's supply on each
+# rising edge of clk_i, and the sense and the diodes draw theirs from the
+# lifted node, which the refill restores from VDD.
+study::set_meters hold_7 [list {*}$gate_meters \
+    {refill VDD {XSW} net} \
+    {switch VDD {XGP} net} \
+    {lift clk_i {XLC} positive} \
+    {sense lift {XSP1 XSP2} net} \
+    {diodes lift {XDS} net}]
+study::set_area_parts hold_7 {
+    lift {XLC XLH XLP XSW}
+    sense {XSP1 XSP2 XSR XSH}
+    diodes {XDX XDY XDS}
+    switch {XGP XGN XCS}
+    limiter {XCL XBY}
+    c1a {@c1a}
+    q1 {@q1}
+}
+
+# Sixth round: hold_7 with the diodes left on after the cut and an off NMOS
+# across the cut switch, so that the tail still sinks a little more than the
+# network's leak and the diodes hold the low output at their level
+foreach {name sink_width} {
+    sink_1 0.3u
+    sink_2 1u
+} {
+    study::candidate sink $name "hold_7 with the diodes kept on after the cut and an off NMOS w=$sink_width l=0.13u across the cut switch" [list \
+        {*}[hold_edits 0.7u 1.7u 8u] \
+        [list add "XSH sense SEL VSS VSS $nmos w=0.15u l=0.13u"] \
+        [list add "XBY tail_limit SEL d VSS $nmos w=0.5u l=0.13u"] \
+        [list connect @sel_switch g VSS] \
+        [list connect XDS g VSS] \
+        [list add "XKP tail_cut VSS tail_limit VSS $nmos w=$sink_width l=0.13u"]]
+}
+
+# Sixth round: hold_7's sense and diodes with the lift clock, the stop
+# supply and the diode source pulled down after the trip, C1b removed, and
+# a wider lift capacitor, which trips the sense after a smaller fall
+foreach {name lift} {
+    hold_8 {w=1.7u l=0.5u}
+    hold_9 {w=2.2u l=0.5u}
+    hold_10 {w=2.8u l=0.5u}
+} {
+    study::candidate hold $name "sense PMOS w=1u l=0.13u, diodes w=0.7u l=0.13u, lift capacitor $lift, lift hold w=8u l=0.6u, tail limiter w=0.15u l=2u, diodes pulled down after the trip, C1b removed" [list \
+        {*}[stop_supply $lift {w=8u l=0.6u}] \
+        {*}[stop_cut {w=1u l=0.13u} {w=0.15u l=2u} removed] \
+        {*}[stop_diodes {w=0.7u l=0.13u} w=1u l=1u]]
+}

@@ -238,30 +238,11 @@ namespace eval study {
 
     # Find a device's words by its name, or by @role
     proc find_device {devices name} {
-        variable roles
         if {[string index $name 0] eq "@"} {
-            set role [string range $name 1 end]
-            if {![dict exists $roles $role]} {
-                error "no role $role"
-            }
-            lassign [dict get $roles $role] gate channel
-            set channel [lsort [string tolower $channel]]
-            set found {}
-            set index 0
-            foreach words $devices {
-                lassign $words - drain device_gate source
-                if {[string equal -nocase $device_gate $gate]
-                        && [lsort [string tolower [list $drain $source]]] eq $channel} {
-                    lappend found $index
-                }
-                incr index
-            }
-            if {[llength $found] == 0} {
-                error "role $role matches no device"
-            }
+            set found [find_devices $devices $name]
             if {[llength $found] > 1} {
                 set names [lmap index $found {lindex $devices $index 0}]
-                error "role $role matches [llength $found] devices: [join $names {, }]"
+                error "role [string range $name 1 end] matches [llength $found] devices: [join $names {, }]"
             }
             return [lindex $found 0]
         }
@@ -308,7 +289,7 @@ namespace eval study {
     # A removed device can leave a node held by capacitors alone, which
     # ngspice can't solve at the operating point.
     proc drop_orphans {header devices others} {
-        set kept [dict create]
+        set kept [dict create 0 1]
         foreach word [lrange [regexp -all -inline {\S+} $header] 2 end] {
             dict set kept [string tolower $word] 1
         }
@@ -478,7 +459,7 @@ namespace eval study {
     # counted by kind, and Metal2 wire at wire_per_um for each um.
     proc parse_load {word} {
         variable wire_per_um
-        if {[string is double -strict $word]} {
+        if {[regexp {^[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?$} $word]} {
             if {$word <= 0} {
                 error "load '$word' is not a positive number of fF"
             }
@@ -626,7 +607,7 @@ namespace eval study {
         }
         lappend lines ".control" "option method=gear reltol=1e-5 trtol=1"
         if {$switching} {
-            lappend lines "tran 10p [expr {12 * [number [dict get $timing period]] * 1e9 + 1}]n 0 [dict get $timing step]" \
+            lappend lines "tran 10p [format %.0f [expr {12 * [number [dict get $timing period]] * 1e9 + 1}]]n 0 [dict get $timing step]" \
                 "wrdata window_${setting}_sel.txt v(clk2) v(a) v(b) v(x) v(x_n)"
         } else {
             lappend lines "tran 10p [dict get $timing stop] 0 [dict get $timing step]" \
@@ -882,8 +863,8 @@ namespace eval study {
                 error "a sample needs the energy of two data pairs at least, not '$set'"
             }
             lassign [extremes $set] least greatest
-            if {$greatest <= 0} {
-                error "energies '$set' are not positive"
+            if {$least <= 0} {
+                error "energies '$set' are not all positive"
             }
             lappend spreads [expr {100.0 * ($greatest - $least) / $greatest}]
         }

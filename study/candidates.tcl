@@ -281,13 +281,13 @@ foreach {name lift_length} {
 # swing. A PMOS whose gate is the sense node opens the diodes' source when
 # the sense trips, so that the diodes do not lift the output after the cut.
 # Q1 is narrower, and its source carries the switch.
-proc hold_edits {diode_width lift_width hold_width} {
+proc hold_edits {diode_width lift_width hold_width {diode_length 0.13u}} {
     global nmos pmos
     return [list \
         {*}[lifted_sense $lift_width 0.5u $hold_width] \
         {*}[cut_path {w=1u l=0.13u} {w=0.15u l=2u}] \
-        [list add "XDX X X diode VDD $pmos w=$diode_width l=0.13u"] \
-        [list add "XDY X_N X_N diode VDD $pmos w=$diode_width l=0.13u"] \
+        [list add "XDX X X diode VDD $pmos w=$diode_width l=$diode_length"] \
+        [list add "XDY X_N X_N diode VDD $pmos w=$diode_width l=$diode_length"] \
         [list add "XDS diode sense lift VDD $pmos w=1u l=0.13u"] \
         [list size @q1 w 0.5u l 0.13u] \
         [list move @q1 d tail_cut] \
@@ -370,15 +370,15 @@ proc stop_cut {sense limiter {c1b off}} {
     return $edits
 }
 
-# Sixth round: the diodes on the stop supply, whose source an inverter on
-# the sense node pulls to VSS once the sense trips
-proc stop_diodes {diode {switch w=1u} {pull_down l=0.13u}} {
+# Sixth round: the diodes on the stop supply, whose source an NMOS on the
+# sense node pulls to VSS, or to another node, once the sense trips
+proc stop_diodes {diode {switch w=1u} {pull_down l=0.13u} {target VSS}} {
     global nmos pmos
     return [list \
         [list add "XDX X X diode VDD $pmos $diode"] \
         [list add "XDY X_N X_N diode VDD $pmos $diode"] \
         [list add "XDS diode sense stop_supply VDD $pmos $switch l=0.13u"] \
-        [list add "XDN diode sense VSS VSS $nmos w=0.15u $pull_down"]]
+        [list add "XDN diode sense $target VSS $nmos w=0.15u $pull_down"]]
 }
 
 # Sixth round: held cut-offs with the SEL fixes, about four times the
@@ -500,4 +500,127 @@ foreach {name lift} {
         {*}[stop_supply $lift {w=8u l=0.6u}] \
         {*}[stop_cut {w=1u l=0.13u} {w=0.15u l=2u} removed] \
         {*}[stop_diodes {w=0.7u l=0.13u} w=1u l=1u]]
+}
+
+# Sixth round: hold_7 with its diode source pulled down after the trip
+# alone, to separate the keeper's effect from the SEL fixes. A longer
+# pull-down leaves the diode source's charge time to lift the low output
+# back after the cut, and ends the slow rise that follows.
+foreach {name pull_down} {
+    hold_11 {w=0.15u l=1u}
+    hold_12 {w=0.15u l=3u}
+    hold_13 {w=0.15u l=6u}
+    hold_14 {w=0.15u l=12u}
+} {
+    study::candidate hold $name "hold_7 with the diode source pulled down after the trip by an NMOS $pull_down" [list \
+        {*}[hold_edits 0.7u 1.7u 8u] \
+        [list add "XSH sense SEL VSS VSS $nmos w=0.15u l=0.13u"] \
+        [list add "XBY tail_limit SEL d VSS $nmos w=0.5u l=0.13u"] \
+        [list connect @sel_switch g VSS] \
+        [list add "XDN diode sense VSS VSS $nmos $pull_down"]]
+}
+
+# Sixth round: the slow pull-down of hold_13 with a wider lift capacitor,
+# which trips the sense after a smaller fall and lowers the swing
+foreach {name lift pull_down} {
+    hold_15 2.2u {w=0.15u l=6u}
+    hold_16 2.6u {w=0.15u l=6u}
+    hold_17 3u {w=0.15u l=6u}
+    hold_18 2.6u {w=0.15u l=4u}
+    hold_19 2.6u {w=0.15u l=9u}
+} {
+    study::candidate hold $name "hold_7 with a lift capacitor w=$lift l=0.5u and the diode source pulled down after the trip by an NMOS $pull_down" [list \
+        {*}[hold_edits 0.7u $lift 8u] \
+        [list add "XSH sense SEL VSS VSS $nmos w=0.15u l=0.13u"] \
+        [list add "XBY tail_limit SEL d VSS $nmos w=0.5u l=0.13u"] \
+        [list connect @sel_switch g VSS] \
+        [list add "XDN diode sense VSS VSS $nmos $pull_down"]]
+}
+
+# Sixth round: hold_16 with longer diodes, which leak less into the
+# pulled-down diode source during a long evaluation, and with four times
+# hold_7's diode area, as the review of hold_7 asked
+foreach {name diode_width diode_length lift} {
+    hold_20 0.7u 0.26u 2.6u
+    hold_21 1.4u 0.26u 2.6u
+    hold_22 1.4u 0.26u 2.2u
+} {
+    study::candidate hold $name "hold_16 with diodes w=$diode_width l=$diode_length and a lift capacitor w=$lift l=0.5u" [list \
+        {*}[hold_edits $diode_width $lift 8u $diode_length] \
+        [list add "XSH sense SEL VSS VSS $nmos w=0.15u l=0.13u"] \
+        [list add "XBY tail_limit SEL d VSS $nmos w=0.5u l=0.13u"] \
+        [list connect @sel_switch g VSS] \
+        [list add "XDN diode sense VSS VSS $nmos w=0.15u l=6u"]]
+}
+
+# Sixth round: hold_16's slow pull-down on the lift clock and the stop
+# supply, with C1b removed, so that SEL high stops the lift, the sense and
+# the diodes and leaves every node of the stop defined
+foreach {name lift} {
+    hold_23 {w=2.6u l=0.5u}
+    hold_24 {w=3u l=0.5u}
+    hold_25 {w=3.4u l=0.5u}
+    hold_26 {w=2.8u l=0.5u}
+} {
+    study::candidate hold $name "sense PMOS w=1u l=0.13u, diodes w=0.7u l=0.13u, lift capacitor $lift, lift hold w=8u l=0.6u, tail limiter w=0.15u l=2u, diode source pulled down after the trip by an NMOS w=0.15u l=6u, lift clock and stop supply, C1b removed" [list \
+        {*}[stop_supply $lift {w=8u l=0.6u}] \
+        {*}[stop_cut {w=1u l=0.13u} {w=0.15u l=2u} removed] \
+        {*}[stop_diodes {w=0.7u l=0.13u} w=1u l=6u]]
+}
+
+# Sixth round: the diode source pulled down into the tail after the trip,
+# so that its charge lifts the low output back within the 100 MHz
+# evaluation, and the diodes end with no voltage across them. A pull-down
+# to VSS couples the source's whole fall into the low output and leaves the
+# diodes leaking from it, which moves the swing between 100 MHz and 10 MHz.
+foreach {name lift pull_down} {
+    hold_27 {w=2.8u l=0.5u} l=1u
+    hold_28 {w=2.8u l=0.5u} l=0.13u
+    hold_29 {w=2.2u l=0.5u} l=1u
+    hold_30 {w=3.4u l=0.5u} l=1u
+} {
+    study::candidate hold $name "sense PMOS w=1u l=0.13u, diodes w=0.7u l=0.13u, lift capacitor $lift, lift hold w=8u l=0.6u, tail limiter w=0.15u l=2u, diode source pulled into the tail after the trip by an NMOS w=0.15u $pull_down, lift clock and stop supply, C1b removed" [list \
+        {*}[stop_supply $lift {w=8u l=0.6u}] \
+        {*}[stop_cut {w=1u l=0.13u} {w=0.15u l=2u} removed] \
+        {*}[stop_diodes {w=0.7u l=0.13u} w=1u $pull_down tail]]
+}
+
+# Meter the held cut-offs of hold_7's drawing
+foreach name {hold_11 hold_12 hold_13 hold_14 hold_15 hold_16 hold_17 hold_18 hold_19 hold_20 hold_21 hold_22} {
+    study::set_meters $name [dict get $study::meters hold_7]
+    study::set_area_parts $name {
+        lift {XLC XLH XLP XSW}
+        sense {XSP1 XSP2 XSR XSH}
+        diodes {XDX XDY XDS XDN}
+        switch {XGP XGN XCS}
+        limiter {XCL XBY}
+        c1a {@c1a}
+        q1 {@q1}
+    }
+}
+
+# Meter the stops on the lift clock and the stop supply
+foreach name {keep_1 keep_2 keep_3 keep_4 keep_5 keep_6 keep_7 keep_8 trim_1 trim_2 trim_3 trim_4 trim_5 hold_8 hold_9 hold_10 hold_23 hold_24 hold_25 hold_26 hold_27 hold_28 hold_29 hold_30} {
+    set meters [list \
+        {clock VDD {@clock_first @clock_second XKP1} net} \
+        {restore VDD {@precharge_x @precharge_x_n @latch_x @latch_x_n} net} \
+        {refill VDD {XLP} net} \
+        {switch VDD {XGP} net} \
+        {lift lift_clock {XLC} positive} \
+        {sense stop_supply {XSP1 XSP2} net}]
+    set diodes {}
+    if {![string match trim_* $name]} {
+        lappend meters {diodes stop_supply {XDS} net}
+        set diodes {XDX XDY XDS XDN}
+    }
+    study::set_meters $name $meters
+    study::set_area_parts $name [list \
+        lift {XKP1 XKP2 XKN1 XKN2 XLC XLH XLP XSW XSO} \
+        sense {XSP1 XSP2 XSR XSH} \
+        diodes $diodes \
+        switch {XGP XGN XCS} \
+        limiter {XCL XBY} \
+        c1a {@c1a} \
+        q1 {@q1} \
+        c1b {@sel_switch @c1b_reset @c1b}]
 }

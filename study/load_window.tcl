@@ -335,14 +335,21 @@ proc case_swings {name setting load} {
     return $swings
 }
 
-# Gather every swing of one load point, or nothing when a case is missing
+# Gather every swing of the search's cases at one load point
+# Returns nothing when a case is missing. With the samples kept for the
+# ends, the search judges a point on its nominal cases alone.
 proc point_swings {name setting load} {
-    global cases
+    global search_stages
     set swings [case_swings $name $setting $load]
-    if {[dict size $swings] < [llength $cases]} {
-        return {}
+    set list {}
+    foreach case [concat {*}$search_stages] {
+        set key [dict get $case key]
+        if {![dict exists $swings $key]} {
+            return {}
+        }
+        lappend list {*}[dict get $swings $key]
     }
-    return [concat {*}[dict values $swings]]
+    return $list
 }
 
 # Judge one load point: bad, good or the first stage still to run

@@ -102,3 +102,49 @@ foreach mode {fail garbled} {
 }
 set env(PATH) $saved_path
 unset env(STUDY_WAVES) env(STUDY_FAKE)
+
+# Runner that samples the window's ends only
+# The stand-in gives every nominal deck a swing in band and the samples
+# of one load, or of every load, one below it. Samples out at the heavy
+# end move it in by one load, and samples out everywhere leave no window.
+puts "study samples: runner with samples at the ends"
+set ends_waves [file join $samples_scratch ends_waves]
+file mkdir $ends_waves
+foreach {setting fall bad} {0v4 0.40 0.30 0v8 0.80 0.60} {
+    set good_case [list $fall 1e-9 0.0 0.5e-9 1]
+    set bad_case [list $bad 1e-9 0.0 0.5e-9 1]
+    foreach rate {100mhz 10mhz} {
+        waves::write [file join $ends_waves swing_${setting}_$rate.txt] [list $good_case $good_case $good_case $good_case]
+        waves::write [file join $ends_waves bad_swing_${setting}_$rate.txt] [list $bad_case $bad_case $bad_case $bad_case]
+    }
+    waves::write [file join $ends_waves energy_$setting.txt] [list $good_case $good_case $good_case $good_case] {20 20 20 20}
+    file copy -force [file join $ends_waves energy_$setting.txt] [file join $ends_waves bad_energy_$setting.txt]
+}
+char::write_file [file join $bin ngspice] [join {
+    "#!/usr/bin/env tclsh"
+    "set text [read [open run.sp]]"
+    "set pattern \"*\$env(STUDY_BAD) fF*mismatch*\""
+    "set prefix [expr {[string match $pattern $text] ? {bad_} : {}}]"
+    "foreach {- name} [regexp -all -inline -line {^wrdata (\\S+)} $text] {"
+    "    file copy -force [file join $env(STUDY_WAVES) $prefix$name] $name"
+    "}"
+} \n]\n
+set env(PATH) "$bin:$saved_path"
+set env(STUDY_WAVES) $ends_waves
+foreach {bad expected} {5.60 "1.50-3.00" "" "none"} {
+    set env(STUDY_BAD) $bad
+    set runs [file join $samples_scratch runs_ends_all]
+    if {$bad ne ""} {
+        set runs [file join $samples_scratch runs_ends_$bad]
+    }
+    set code [catch {exec tclsh [file join study load_window.tcl] -jobs 2 -only baseline -loads "1.5 2 3 5.6" -samples 1 \
+        -sample_corners tt -sample_at ends -netlist $netlist -runs $runs 2>@1} output]
+    set summary [expr {[file exists [file join $runs summary.txt]] ? [study::read_file [file join $runs summary.txt]] : ""}]
+    check "samples out at $bad fF leave the window $expected" {$code == 0 && [regexp -line "^baseline +$expected " $summary]} "$output $summary"
+}
+set folders [glob -nocomplain -tails -directory [file join $samples_scratch runs_ends_5.60 baseline] *_s1_*]
+check "samples run at the ends and not inside the window" {[llength [lsearch -all $folders *_2.00]] == 0 && [llength [lsearch -all $folders *_1.50]] > 0 && [llength [lsearch -all $folders *_3.00]] > 0} $folders
+check "a bad -sample_at fails" {[catch {exec tclsh [file join study load_window.tcl] -sample_at middle 2>@1}]}
+check "a capacitor as -heavy fails" {[catch {exec tclsh [file join study load_window.tcl] -heavy 5.6 2>@1}]}
+set env(PATH) $saved_path
+unset env(STUDY_WAVES) env(STUDY_BAD)

@@ -144,9 +144,14 @@ foreach name $argv {
             foreach energy $energies {
                 figure energy_${setting}${suffix}_fj $energy
             }
+            # Take the spread only over a positive largest energy
+            # A metered part that draws nothing, such as a refill that SEL
+            # stops, has energies of zero and no spread.
             set most [tcl::mathfunc::max {*}$energies]
             set least [tcl::mathfunc::min {*}$energies]
-            figure energy_spread_${setting}${suffix}_pct [expr {100.0 * ($most - $least) / $most}]
+            if {$most > 0} {
+                figure energy_spread_${setting}${suffix}_pct [expr {100.0 * ($most - $least) / $most}]
+            }
 
             # Take the slower phase of the slowest cycle
             set slowest 0.0

@@ -168,8 +168,14 @@ Test                        What it shows
                             ngspice output
 ``test_study_samples.tcl``  the study's mismatch samples just inside and past
                             each end of the band, points that wait for their
-                            nominal runs or samples, and a failed or garbled
-                            sample run
+                            nominal runs or samples, a failed or garbled
+                            sample run, and samples at the window's ends that
+                            move an end inward or leave no window
+``test_study_round6.tcl``   the study's gate loads, part meters, sample
+                            summaries, charge spread, SEL change and removed
+                            devices, each just past its limits, in both
+                            orders and with garbled input, and the meters in
+                            ngspice against C times V within 2%
 ``test_load_window.tcl``    the load-window check on hand-written block files:
                             each end of a window, a pair just past 0.4 fF in
                             either order, the wiring check just past each end,

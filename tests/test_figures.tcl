@@ -112,6 +112,10 @@ lassign [figures energy_0v8] code output
 set falling [values $output energy_spread_0v8_pct]
 check "spread is the same for rising and falling energies" {[near $rising [expr {100.0 * 3.6 / 15.6}] 0.01] && [near $falling $rising 0.01]} "$rising $falling"
 
+waves::write $scratch/energy_0v8_refill.txt [list $good $good $good $good] {0 0 0 0}
+lassign [figures energy_0v8_refill] code output
+check "a part that draws nothing gives energies of zero and no spread" {$code == 0 && [all_near [values $output energy_0v8_refill_fj] 0.0 1e-9] && [llength [values $output energy_spread_0v8_refill_pct]] == 0} $output
+
 set slow_fall {0.40 2e-9 0.0 0.5e-9 1}
 set slow_restore {0.40 0.5e-9 0.0 1.5e-9 1}
 waves::write $scratch/energy_0v4.txt [list $good $slow_fall $slow_restore $good] {10 10 10 10}

@@ -482,3 +482,81 @@ at SEL high, a low output that is held after the cut, larger sense and
 diode devices, and window, mismatch and energy rows measured with gate
 loads.
 
+
+Findings on the level stop
+--------------------------
+
+The fourth version of the plan makes the gate stop its falling output at a
+level. One more review read it against the requirements and the study's
+measured figures, by arithmetic alone, and raised R19 to R23. The sixth
+round of the Load-window study works on them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - At the 0.8 V setting the low output sits near 0.3 V, so a sense PMOS
+       on the lifted node keeps about 1 V of drive and drains the node at a
+       rate set by the clock and by its own threshold. sense_1 drew 51 fJ to
+       65 fJ against 27.4 fJ.
+     - high
+     - SEL high also stops the lift and the sense devices' sources, and the
+       energy runs at the 0.8 V setting at both rates and over samples.
+     - The study's energy split (``-split``) meters the sense and the
+       diodes at both settings and rates. In hold_7 the sense draws
+       0.02 fJ at 100 MHz and 0.25 fJ at 10 MHz at the 0.8 V setting. The
+       candidates on the SEL fixes stop it (R19_COVER). The energy bench of
+       the redrawn cell over samples comes with the redraw (step 5).
+       *Open.*
+   * - R20
+     - The idle copy of the power-term bench never fires its sense, so it
+       cancels the clock but not the lifted node's refill of about 12 fJ, and
+       a factor of 2 in C_L would hide in the miss.
+     - high
+     - The bench feeds the lifted node's precharge from its own source,
+       prints its charge, checks it against the node's capacitance times
+       its sag, and takes it out of the simulated side.
+     - The study's refill meter already takes the lifted node's refill apart
+       from the rest of the supply (Load-window study, section Sixth
+       round). The power-term bench is step 9 of the plan. *Open.*
+   * - R21
+     - The window's 30 samples at two ends, two settings, two corners and
+       two rates are about 480 decks of 16 s for one cell, far past the CI
+       budget.
+     - high
+     - ``make samples`` runs them into a committed report, and CI runs a
+       fixed subset and compares it with the report.
+     - Not built. The sixth round runs its samples outside CI and states
+       each command line with its CPU time. ``make samples`` comes with the
+       redrawn cells (step 5). *Open.*
+   * - R22
+     - The clock-delay rule was checked at ss only, while the gates'
+       evaluation time shrinks less from ss to tt than a CMOS delay does,
+       and a third level at 100 MHz loads a gate less than its rated input.
+     - medium
+     - td is at least the 90% evaluation time plus 0.3 ns at every corner,
+       from the delay network's own delay, and the 100 MHz heavy-end rows
+       clock the loading gates on the cell's own rail.
+     - The study's heavy end of gate inputs (``-heavy 1B+10um``) clocks its
+       loading gates on the candidate's own rail at 100 MHz, and
+       ``tests/test_study_round6.tcl`` checks the decks. The cascade bench on
+       the extracted delay network waits for clkbuf_dyc_2 and the
+       demonstrator's delay network (steps 10 and 11). *Open.*
+   * - R23
+     - hold_7's lift capacitor and refill take 24.2 fJ, its hold capacitor
+       about 10 um2, and its nominal spread of 113 mV leaves 7 mV of the band
+       for mismatch.
+     - medium
+     - Split the stop's energy and area by part before it is drawn, try a
+       stop without diodes and with a smaller lifted node first, and list
+       any gap to the aims with its value.
+     - The sixth round splits hold_7 by part (12.2 fJ for the lift capacitor,
+       12.0 fJ for the refill, 10.2 um2 for the hold capacitor), tries the
+       trim family without diodes first, and lists the chosen stop's misses
+       of the energy and area aims in ``signoff/pending``. *Open.*

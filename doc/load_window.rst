@@ -764,3 +764,461 @@ um2 and 2.4 times the energy per cycle, is far above what the window needs,
 which is listed as a miss. Its review is on the Design review page, and its
 findings W1 to W9 keep it from being drawn as it is.
 
+
+Sixth round
+-----------
+
+The sixth round works on the findings of hold_7's review (W1 to W7 on the
+Design review page) and on the plan's findings R19 to R23. It splits hold_7's
+energy and area by part, tries stops with the fixes that the review asks
+for, searches the window with 30 mismatch samples at its ends, and loads the
+heavy end with a real B input of the candidate. Every run of this round has
+the candidate as its first level as well (``-first candidate``).
+
+New runner options
+~~~~~~~~~~~~~~~~~~
+
+==========================  ======================================================
+Option                      What it does
+==========================  ======================================================
+``-sample_at ends``         Searches the window on the nominal cases alone, then
+                            runs the samples at its two ends at both settings.
+                            An end with a sample case out of band moves one load
+                            inward and is sampled again. Every sample case of an
+                            end runs before the end is judged.
+``-heavy 1B+10um``          Adds a heavy end of gate inputs and Metal2 wire, run
+                            with the same nominal and sample cases as the ends.
+                            The loading gates are copies of the candidate, their
+                            other input pair held at VDD and at VDD less the
+                            setting's swing. At 100 MHz they are clocked on the
+                            candidate's own rail, at 10 MHz on the next level's
+                            rail, 2.5 ns later. Wire counts 0.093 fF per um on
+                            each of X and X_N.
+``-split``                  Meters the supply of each part of the candidate at
+                            tt and 2 fF, at both settings and both rates.
+``-charge_samples 30``      Runs the energy at tt, 100 MHz and 2 fF over 30
+                            samples at both settings and states the spread of
+                            the supply charge over the four data pairs.
+``-sel_switch``             Changes SEL while both levels are clocked, at tt and
+                            ss, 100 MHz and 2 fF. SEL goes high before the fifth
+                            clock period and low again before the ninth, and
+                            every evaluation is judged against the band of the
+                            setting it ran at.
+``remove`` (an edit)        Takes the devices of a role out of the netlist, and
+                            the extracted capacitors of any node left without a
+                            device.
+==========================  ======================================================
+
+The split moves the supply terminals of each part's devices onto a node of
+their own, fed from VDD through a zero-volt source, and integrates that
+source's current. The lift capacitor is metered at its gate, counting only
+the charge that flows in on each rising clock edge, which the clock's supply
+provides. The sense devices and the diodes are metered where they draw from
+the lifted node, so their charge is a part of the refill. The rest of the
+supply, less the parts metered on VDD, is given as other. It stays within
+0.07 fJ of zero in every split of this round, which checks the meters
+against the candidate's own charge meter.
+
+Energy and area of hold_7 by part
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+::
+
+    tclsh study/load_window.tcl -jobs 4 -first candidate -runs build/study6_split -only baseline,hold_7 -loads 2 -split
+
+It made 24 runs in 78 s of wall time and 250 s of user CPU time (plus 3 s
+of system time, as reported by GNU time). The energy is per cycle, in fJ, at
+tt and 2 fF.
+
+=======================================  ==========  =========  ==========  =========
+Part                                     0.4 V,      0.4 V,     0.8 V,      0.8 V,
+                                         100 MHz     10 MHz     100 MHz     10 MHz
+=======================================  ==========  =========  ==========  =========
+Clock inverters, less the lift           16.65       16.63      16.65       16.65
+Lift capacitor                           12.21       12.21      5.63        5.55
+Refill of the lifted node                12.01       12.30      0.00        0.00
+of which the sense draws                 8.74        8.74       0.02        0.25
+of which the diodes draw                 3.27        3.56       0.01        0.11
+Precharge of the cut switch's gate       3.05        3.06       0.00        0.00
+Output restore                           4.89        4.80       11.08       11.12
+Other                                    -0.01       -0.04      -0.03       -0.06
+Total                                    48.80       48.96      33.33       33.25
+Unchanged XOR, total                     20.31       20.37      27.59       27.62
+Unchanged XOR, clock inverters           16.08       16.04      17.45       17.43
+Unchanged XOR, output restore            4.23        4.33       10.18       10.26
+=======================================  ==========  =========  ==========  =========
+
+The lift capacitor and the refill take 24.2 fJ of hold_7's 48.8 fJ at the
+0.4 V setting, as the review found (12.2 fJ and 12.0 fJ). Most of the refill
+is drawn by the sense, which charges the sense node and the gates on it to
+the lifted level in every cycle. At the 0.8 V setting the clock still lifts
+the node, which SEL no longer refills, and the sense draws ten times more at
+10 MHz than at 100 MHz (R19), although both are small beside the total.
+
+The added area is taken as in the earlier rounds, gate area plus 0.68 um of
+contacted diffusion for each um of width, in um2.
+
+=============================================================  ==========
+Part                                                           Added, um2
+=============================================================  ==========
+Lifted node: lift capacitor, hold capacitor, refill devices    12.89
+of which the hold capacitor of 8 um by 0.6 um                  10.24
+Sense devices, sense reset and hold                            1.86
+Diodes and their source switch                                 1.94
+Cut switch, its precharge and discharge                        1.30
+Tail limiter and its bypass                                    0.81
+C1a, from 0.39 um by 0.13 um to 1.5 um by 1 um                 2.20
+Q1, from 1 um to 0.5 um wide                                   -0.54
+Total                                                          20.47
+=============================================================  ==========
+
+hold_7 leaves C1b, its switch and its reset in place, about 2.3 um2 more.
+The hold capacitor alone is about the plan's whole aim of 10 um2.
+
+New candidates
+~~~~~~~~~~~~~~
+
+==========  ==================================================================
+Family      Change
+==========  ==================================================================
+sink        hold_7 with the diodes left on after the cut and an off NMOS
+            across the cut switch, so that the tail sinks a little more than
+            the network leaks and the diodes set the level.
+trim        A stop without diodes on the SEL fixes below, with a smaller
+            lifted node in trim_1 and trim_2, as R23 asks to try first.
+keep        The held cut-off on the SEL fixes, with sense PMOS of 4 um or
+            2 um by 0.26 um and diodes of four times hold_7's area (W1), and
+            an NMOS that pulls the diodes' source to VSS once the sense
+            trips (W5).
+hold_8-10   hold_7's sense and diodes on the SEL fixes, with the diodes'
+            source pulled down fast after the trip, C1b removed, and a wider
+            lift capacitor.
+hold_11-19  hold_7 with the diodes' source pulled down after the trip, by a
+            pull-down from 1 um to 12 um long, and lift capacitors from
+            1.7 um to 3 um wide. It has no SEL fixes.
+hold_20-22  hold_16 with diodes of 0.26 um length, and with twice their
+            width as well (four times the area).
+hold_23-26  hold_16's slow pull-down of 6 um on the SEL fixes, with C1b
+            removed and lift capacitors from 2.2 um to 3.4 um wide.
+hold_27-30  hold_26 with the diodes' source pulled into the tail instead of
+            VSS.
+hold_31-34  hold_26 with the diodes' source pulled down to a floor one NMOS
+            threshold above VSS (hold_31), through a long series NMOS
+            (hold_32), or by a delayed copy of the sense node (hold_33 and
+            hold_34).
+==========  ==================================================================
+
+The SEL fixes drive the lift capacitor and the refill from a lift clock,
+NOR(clk_n, SEL), which follows clk_i at the 0.4 V setting and stays low at
+the 0.8 V setting, so that the lifted node then sits at VDD and draws no
+lift charge. The sense sources and the diodes' switch sit on a stop supply,
+which follows the lifted node through a PMOS on SEL and is held at VSS at
+the 0.8 V setting, so that no sense or diode current flows there. The sense
+node is held low and the tail limiter is bypassed at the 0.8 V setting, as
+in hold_7. The sizes are in ``study/candidates.tcl``.
+
+Screening
+~~~~~~~~~
+
+Every candidate ran nominally at 2 fF and 5.6 fF with 50 ps edges and
+``-sweep``, and its 0.8 V setting at 2 fF and at the ends of any window.
+
+::
+
+    tclsh study/load_window.tcl -jobs 4 -first candidate -runs build/explore/r1 -only keep_1,trim_1 -sweep -loads "2 5.6"
+    tclsh study/load_window.tcl -jobs 4 -first candidate -runs build/explore/r2 -only keep_2,keep_3,trim_2,trim_3 -sweep -loads "2 5.6"
+    tclsh study/load_window.tcl -jobs 4 -first candidate -runs build/explore/r3 -only keep_4,keep_5,trim_4,trim_5 -sweep -loads "2 5.6"
+    tclsh study/load_window.tcl -jobs 4 -first candidate -runs build/explore/r4 -only keep_6,keep_7,keep_8 -sweep -loads "2 5.6"
+    tclsh study/load_window.tcl -jobs 4 -first candidate -runs build/s6_sink -only hold_7,sink_1,sink_2 -sweep -loads "2 5.6"
+    tclsh study/load_window.tcl -jobs 8 -first candidate -runs build/s6_hold8 -only hold_8,hold_9,hold_10 -sweep -loads "2 5.6"
+    tclsh study/load_window.tcl -jobs 4 -first candidate -runs build/s6_hold11 -only hold_11 -sweep -loads "2 5.6"
+    tclsh study/load_window.tcl -jobs 4 -first candidate -runs build/s6_hold12 -only hold_12,hold_13,hold_14 -sweep -loads "2 5.6"
+    tclsh study/load_window.tcl -jobs 4 -first candidate -runs build/s6_hold15 -only hold_15,hold_16,hold_17,hold_18,hold_19 -sweep -loads "2 5.6"
+    tclsh study/load_window.tcl -jobs 4 -first candidate -runs build/s6_hold20 -only hold_20,hold_21,hold_22 -sweep -loads "2 5.6"
+    tclsh study/load_window.tcl -jobs 4 -first candidate -runs build/s6_hold23 -only hold_23,hold_24,hold_25 -sweep -loads "2 5.6" -sel_switch
+    tclsh study/load_window.tcl -jobs 8 -first candidate -runs build/s6_hold26 -only hold_26 -sweep -loads "2 5.6" -edges "20 50 200"
+    tclsh study/load_window.tcl -jobs 8 -first candidate -runs build/s6_hold27 -only hold_27,hold_28,hold_29,hold_30 -sweep -loads "2 5.6"
+    tclsh study/load_window.tcl -jobs 4 -first candidate -runs build/tune/r7 -only hold_31,hold_32,hold_33,hold_34 -sweep -loads "2 5.6" -sel_switch
+
+The four runs of keep and trim made 24, 48, 48 and 36 runs in 74 s, 191 s,
+178 s and 130 s of wall time, with their CPU time not recorded. The others
+made 40, 36, 12, 36, 80, 40, 50, 48 and 48 runs in 228 s, 62 s, 58 s, 170 s,
+347 s, 156 s, 239 s, 77 s and 74 s of wall time and 538 s, 361 s, 158 s,
+424 s, 887 s, 375 s, 583 s, 485 s and 511 s of user CPU time, as reported by
+GNU time, on a machine that was running other simulations. The last made
+64 runs in 281 s of wall time and 1022 s of user CPU time. The runs of the
+keep, trim and hold_31 to hold_34 candidates were made in a second checkout
+of the project with the same runner and netlist.
+
+The table gives the lowest and highest 0.4 V swing in volts over 2 fF and
+5.6 fF at each corner and rate, and the ratio of the highest swing to the
+lowest. The band's ratio is 1.35.
+
+==========  ==============  ==============  ==============  ==============  =====
+Candidate   tt 100MHz       tt 10MHz        ss 100MHz       ss 10MHz        Ratio
+==========  ==============  ==============  ==============  ==============  =====
+hold_7      0.441 to 0.455  0.400 to 0.421  0.420 to 0.432  0.351 to 0.370  1.30
+sink_1      0.403 to 0.411  0.262 to 0.277  0.411 to 0.415  0.233 to 0.251  1.78
+sink_2      0.406 to 0.415  0.266 to 0.281  0.413 to 0.417  0.238 to 0.255  1.75
+keep_1      0.494 to 0.543  0.497 to 0.531  0.361 to 0.420  0.417 to 0.449  1.50
+keep_2      0.473 to 0.507  0.484 to 0.518  0.345 to 0.400  0.411 to 0.441  1.50
+keep_3      0.508 to 0.537  0.474 to 0.509  0.368 to 0.443  0.403 to 0.433  1.46
+keep_4      0.464 to 0.498  0.450 to 0.492  0.372 to 0.421  0.386 to 0.426  1.34
+keep_5      0.480 to 0.518  0.473 to 0.516  0.382 to 0.438  0.407 to 0.447  1.36
+keep_6      0.446 to 0.479  0.420 to 0.465  0.359 to 0.415  0.361 to 0.403  1.33
+keep_7      0.431 to 0.467  0.404 to 0.446  0.340 to 0.388  0.347 to 0.385  1.37
+keep_8      0.477 to 0.513  0.464 to 0.509  0.391 to 0.443  0.399 to 0.442  1.31
+trim_1      0.528 to 0.572  0.512 to 0.568  0.479 to 0.531  0.448 to 0.501  1.28
+trim_2      0.531 to 0.561  0.496 to 0.543  0.475 to 0.540  0.448 to 0.491  1.25
+trim_3      0.507 to 0.508  0.454 to 0.486  0.476 to 0.520  0.405 to 0.437  1.28
+trim_4      0.478 to 0.482  0.418 to 0.459  0.472 to 0.488  0.376 to 0.415  1.30
+trim_5      0.471 to 0.472  0.396 to 0.434  0.457 to 0.486  0.356 to 0.392  1.37
+hold_8      0.522 to 0.565  0.516 to 0.560  0.442 to 0.490  0.456 to 0.494  1.28
+hold_9      0.496 to 0.540  0.491 to 0.535  0.419 to 0.467  0.434 to 0.473  1.29
+hold_10     0.468 to 0.513  0.462 to 0.507  0.388 to 0.441  0.408 to 0.449  1.32
+hold_11     0.505 to 0.547  0.502 to 0.542  0.425 to 0.471  0.447 to 0.484  1.29
+hold_12     0.473 to 0.507  0.481 to 0.512  0.421 to 0.451  0.426 to 0.456  1.22
+hold_13     0.457 to 0.467  0.471 to 0.489  0.418 to 0.463  0.415 to 0.435  1.18
+hold_14     0.480 to 0.486  0.453 to 0.470  0.417 to 0.469  0.379 to 0.398  1.28
+hold_15     0.423 to 0.430  0.442 to 0.459  0.395 to 0.432  0.388 to 0.408  1.18
+hold_16     0.396 to 0.402  0.420 to 0.439  0.377 to 0.408  0.367 to 0.388  1.20
+hold_17     0.369 to 0.376  0.399 to 0.421  0.359 to 0.383  0.345 to 0.370  1.22
+hold_18     0.399 to 0.429  0.421 to 0.451  0.380 to 0.399  0.375 to 0.401  1.20
+hold_19     0.402 to 0.408  0.406 to 0.428  0.375 to 0.421  0.343 to 0.367  1.25
+hold_20     0.409 to 0.435  0.429 to 0.458  0.371 to 0.412  0.351 to 0.381  1.30
+hold_21     0.369 to 0.378  0.394 to 0.427  0.314 to 0.353  0.247 to 0.251  1.73
+hold_22     0.399 to 0.408  0.418 to 0.447  0.333 to 0.373  0.273 to 0.279  1.64
+hold_23     0.414 to 0.422  0.429 to 0.447  0.399 to 0.429  0.375 to 0.396  1.19
+hold_24     0.389 to 0.397  0.409 to 0.427  0.383 to 0.406  0.355 to 0.377  1.20
+hold_25     0.365 to 0.375  0.390 to 0.409  0.366 to 0.382  0.333 to 0.359  1.23
+hold_26     0.401 to 0.409  0.419 to 0.437  0.391 to 0.417  0.365 to 0.386  1.20
+hold_27     0.390 to 0.410  0.320 to 0.324  0.373 to 0.387  0.280 to 0.283  1.46
+hold_28     0.390 to 0.410  0.332 to 0.342  0.371 to 0.385  0.293 to 0.303  1.40
+hold_29     0.424 to 0.436  0.345 to 0.357  0.409 to 0.420  0.304 to 0.312  1.43
+hold_30     0.353 to 0.384  0.296 to 0.301  0.335 to 0.353  0.256 to 0.263  1.50
+hold_31     0.382 to 0.399  0.369 to 0.397  0.387 to 0.397  0.321 to 0.345  1.24
+hold_32     0.398 to 0.409  0.387 to 0.404  0.399 to 0.427  0.329 to 0.350  1.30
+hold_33     0.412 to 0.447  0.409 to 0.444  0.370 to 0.382  0.362 to 0.393  1.23
+hold_34     0.390 to 0.423  0.396 to 0.432  0.375 to 0.390  0.349 to 0.379  1.24
+==========  ==============  ==============  ==============  ==============  =====
+
+* Diodes left on after the cut (sink) pull the low output up to their own
+  level over a long evaluation, so the swing at 10 MHz falls to 0.23 V to
+  0.28 V.
+* Four times hold_7's sense area (keep) loads X and slows the fall at ss
+  and 100 MHz with a heavy load, and the spread widens to 1.31 to 1.50. The
+  keep candidates take 68 fJ to 98 fJ at the 0.4 V setting and add 27 um2
+  to 34 um2.
+* Without diodes (trim) the level sits above the band at tt, 0.47 V to
+  0.57 V at 100 MHz. The smaller lifted nodes of trim_1 and trim_2 sag under
+  the sense's draw, so the sense trips late.
+* In hold_7 the diodes' source floats after the trip and hands its charge to
+  the low output, which lifts it back after the cut. At 100 MHz this
+  lift-back offsets most of the overshoot's load dependence, and over a long
+  evaluation it goes on and lowers the 10 MHz swing. A fast pull-down of the
+  source (hold_8 to hold_11) makes the swing nearly independent of the rate,
+  but without the lift-back the level rises by about 90 mV (hold_11 against
+  hold_7) and moves by about 45 mV between 2 fF and 5.6 fF.
+* A slow pull-down, 3 um to 6 um long, leaves time for the lift-back, and a
+  wider lift capacitor brings the level back into the band. hold_16 spans
+  0.367 V to 0.439 V, a ratio of 1.20. The rest of its spread is the rate at
+  each corner. A trace of hold_26's deck at tt, 10 MHz and 2 fF shows the
+  diodes' source falling from 1.18 V to 0.37 V between 2.6 ns and 5 ns after
+  the clock edge, after the 100 MHz read, which couples into the low output
+  and lowers it by 50 mV. At ss the source falls later, between 5 ns and
+  10 ns, while the lift-back is still under way at the read.
+* Longer diodes (hold_20) widen the spread, and diodes of four times hold_7's
+  area (hold_21 and hold_22) slow the fall at ss and put ss at 10 MHz far
+  below the band.
+* The SEL fixes keep hold_16's spread (hold_23 to hold_26, ratios 1.19 to
+  1.23). hold_26 spans 0.365 V to 0.437 V. The SEL fixes cost 7.8 fJ at
+  the 0.4 V setting and save 6.1 fJ at the 0.8 V setting (hold_23 against
+  hold_16, both with a lift capacitor 2.6 um wide).
+* A pull-down into the tail (hold_27 to hold_30) opens a leak from the high
+  output through its diode, and the 10 MHz swing falls 60 mV to 90 mV below
+  the 100 MHz swing.
+* A delayed pull-down (hold_33 and hold_34) makes the two rates agree within
+  3 mV to 26 mV, but the load dependence and the gap between tt and ss
+  remain, and each takes 12 fJ more than hold_26. A trace of hold_31 puts the
+  lowest point of the low output 0.434 V below VDD at tt and 0.392 V below it
+  at ss, before any pull-down acts, so the corner gap starts at the trip.
+
+hold_26's nominal figures hold with 20 ps and 200 ps edges too, within 3 mV
+(run ``build/s6_hold26``). At the 0.8 V setting hold_23 to hold_26 give
+0.80 V to 0.91 V at 2 fF and 0.74 V to 0.83 V at 5.6 fF.
+
+Mismatch at the window's ends
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+hold_16 and hold_26 hold the band nominally at 2 fF and 5.6 fF at every
+corner and rate, and hold_26 also with the three edges and at its heavy end
+of one B input of its own kind plus 10 um of Metal2. Both ran the window
+search with 30 samples at tt and at ss on both ends, at both settings and
+both rates.
+
+::
+
+    tclsh study/load_window.tcl -jobs 8 -first candidate -runs build/study6_hold16 -only hold_16 -edges "20 50 200" -samples 30 -sample_corners "tt ss" -sample_edges 50 -sample_at ends -loads "2 3.5 5.6" -heavy 1B+10um -split -charge_samples 30 -sel_switch
+    tclsh study/load_window.tcl -jobs 4 -first candidate -runs build/study6_hold26 -only hold_26 -edges "20 50 200" -samples 30 -sample_corners "tt ss" -sample_edges 50 -sample_at ends -loads "2 3.5 5.6" -heavy 1B+10um -split -charge_samples 30 -sel_switch
+
+The run of hold_16 was stopped once the samples of both ends had run at the
+0.4 V setting and at 2 fF at the 0.8 V setting, so 53 of the 132 cases at
+5.6 fF and 0.8 V were not run, and its heavy end of gate inputs, split and
+SEL change come from the cost run below, without samples. Its figures were
+read from its run folders with the runner's own procedures. The run of hold_26 made 810 runs in 3218 s
+of wall time and 11268 s of user CPU time (plus 95 s of system time, as
+reported by GNU time), four runs at once on a machine that was running
+other simulations. The samples ran with 50 ps edges, 120 sample cases at
+each point and setting.
+
+The table gives the lowest and highest swing over the nominal cases and
+over the samples, and the number of the 120 sample cases with a swing out
+of band.
+
+==========  =========  =======  ===============  ===============  ===========
+Candidate   Load       Setting  Nominal, V       Samples, V       Samples out
+==========  =========  =======  ===============  ===============  ===========
+hold_16     2 fF       0.4 V    0.386 to 0.439   0.352 to 0.467   2
+hold_16     5.6 fF     0.4 V    0.366 to 0.422   0.329 to 0.439   6
+hold_16     2 fF       0.8 V    0.753 to 0.907   0.742 to 0.909   0
+hold_26     2 fF       0.4 V    0.385 to 0.437   0.349 to 0.471   3
+hold_26     5.6 fF     0.4 V    0.365 to 0.420   0.324 to 0.444   6
+hold_26     1B+10um    0.4 V    0.343 to 0.423   0.325 to 0.450   21
+hold_26     2 fF       0.8 V    0.800 to 0.906   0.798 to 0.909   0
+hold_26     5.6 fF     0.8 V    0.737 to 0.833   0.734 to 0.836   0
+hold_26     1B+10um    0.8 V    0.760 to 0.863   0.759 to 0.866   0
+==========  =========  =======  ===============  ===============  ===========
+
+* The samples rise above the band at tt and 10 MHz at 2 fF, up to 0.471 V,
+  and fall below it at ss and 10 MHz at 5.6 fF, down to 0.324 V. The samples
+  spread each case by 31 mV to 71 mV, against 28 mV to 49 mV over hold_7's
+  10 samples in the fifth round.
+* One real B input plus 10 um of Metal2 loads hold_26 harder than 5.6 fF.
+  Its nominal swing at ss and 100 MHz is 0.343 V there, against 0.389 V at
+  5.6 fF, and 21 sample cases fall below the band, all of them at ss and
+  most at 100 MHz.
+* The 0.8 V setting holds every sample case that ran, at every point.
+
+With the first sample out at 2 fF, which the window must contain, neither
+candidate holds a window under the samples.
+
+Cost of the candidates
+~~~~~~~~~~~~~~~~~~~~~~
+
+The table compares the best candidate of each family with hold_7 and the
+unchanged XOR. The energy is at tt and 2 fF, its spread over the four data
+pairs at tt, 100 MHz and 2 fF, as the mean and the worst of the 30 samples.
+
+::
+
+    tclsh study/load_window.tcl -jobs 4 -first candidate -runs build/study6_cost -only baseline,hold_7,keep_6,trim_4,hold_10,hold_16 -loads 2 -split -charge_samples 30 -sel_switch -heavy 1B+10um
+
+It made 492 runs in 1689 s of wall time and 5716 s of user CPU time (plus
+54 s of system time, as reported by GNU time). hold_26's figures come from
+its own run above.
+
+==========  ================  ==========  ==========  ==========  =======  ==============  ==============
+Candidate   Nominal window    Under the   Added, um2  E 0.4 V,    t90 ss,  Spread 0.4 V,   Spread 0.8 V,
+                              samples                 100/10 MHz  ns       mean/worst, %   mean/worst, %
+==========  ================  ==========  ==========  ==========  =======  ==============  ==============
+baseline    2.00 fF alone     none        0.00        20.3/20.4   2.046    0.22/0.40       0.70/1.29
+hold_7      1.75 to 6.5 fF    none        20.47       48.8/49.0   1.995    0.47/1.40       0.67/1.11
+keep_6      none              not run     33.64       97.6/97.5   1.749    0.12/0.22       0.70/1.30
+trim_4      none              not run     27.33       75.2/75.2   1.268    0.18/0.42       0.72/1.18
+hold_10     none              not run     22.25       72.7/72.8   1.778    0.47/1.28       0.76/1.25
+hold_16     2.00 to 5.6 fF    none        22.54       59.9/77.6   2.039    1.93/5.82       0.67/1.40
+hold_26     2 fF to 1B+10um   none        23.00       69.0/87.6   2.001    1.93/5.59       0.76/1.25
+==========  ================  ==========  ==========  ==========  =======  ==============  ==============
+
+The nominal windows are those of each candidate's own search, hold_7's from
+the fifth round with three edges and hold_26's with three edges and its
+heavy end of gate inputs. The baseline's and hold_7's samples are those of
+the second and fifth rounds, 10 at each corner. t90 is the slowest 90%
+evaluation time at ss and 100 MHz over the nominal window, or at 2 fF where
+there is none. At the 0.8 V setting every candidate on the SEL fixes draws
+29.1 fJ to 32.2 fJ at both rates, hold_7 33.3 fJ and hold_16 35.2 fJ, against
+27.6 fJ for the unchanged XOR.
+
+The energy per cycle by part at the 0.4 V setting, in fJ, at 100 MHz and
+then at 10 MHz:
+
+==========  ==========  ==========  ==========  ==============  ==============  ==========  ==========
+Candidate   Total       Clock, less Lift        Refill          of which sense  Cut switch  Output
+                        the lift    capacitor                   and diodes                  restore
+==========  ==========  ==========  ==========  ==============  ==============  ==========  ==========
+baseline    20.3/20.4   16.1/16.0   none        none            none            none        4.2/4.3
+hold_7      48.8/49.0   16.7/16.6   12.2/12.2   12.0/12.3       8.7+3.3/8.7+3.6 3.1/3.1     4.9/4.8
+keep_6      97.6/97.5   23.7/23.7   28.9/28.9   30.3/30.3       18.8+11.5/      6.1/6.0     8.6/8.7
+                                                                18.7+11.5
+trim_4      75.2/75.2   23.7/23.7   21.7/21.7   15.6/15.6       15.6/15.6       5.1/5.1     9.1/9.2
+hold_10     72.7/72.8   23.1/23.1   20.3/20.3   20.3/20.3       12.1+8.2/       3.6/3.5     5.5/5.6
+                                                                12.1+8.2
+hold_16     59.9/77.6   16.5/16.6   18.6/19.0   17.6/34.8       10.8+6.8/       3.0/3.0     4.2/4.3
+                                                                17.3+17.6
+hold_26     69.0/87.6   23.0/23.1   20.3/20.8   18.2/35.7       11.1+7.1/       3.1/3.7     4.4/4.5
+                                                                19.7+16.0
+==========  ==========  ==========  ==========  ==============  ==============  ==========  ==========
+
+The added area by part, in um2:
+
+==========  ======  ======  ======  ==========  ========  =====  =====  =====  =====
+Candidate   Lifted  Sense   Diodes  Cut switch  Limiter   C1a    Q1     C1b    Total
+            node
+==========  ======  ======  ======  ==========  ========  =====  =====  =====  =====
+hold_7      12.89   1.86    1.94    1.30        0.81      2.20   -0.54  0.00   20.47
+keep_6      18.16   6.72    5.19    1.30        0.60      2.20   -0.54  0.00   33.63
+trim_4      16.98   6.72    0.00    1.30        0.66      2.20   -0.54  0.00   27.32
+hold_10     16.74   1.86    2.20    1.30        0.81      2.20   -0.54  -2.33  22.24
+hold_16     13.96   1.86    2.95    1.30        0.81      2.20   -0.54  0.00   22.54
+hold_26     16.74   1.86    2.95    1.30        0.81      2.20   -0.54  -2.33  23.00
+==========  ======  ======  ======  ==========  ========  =====  =====  =====  =====
+
+The lifted node of the candidates on the SEL fixes counts the lift clock as
+well. Their clock, less the lift, lies 6 fJ to 7 fJ above hold_7's, which
+the lift clock's own switching would account for. The split does not meter
+the lift clock apart.
+
+* Every candidate misses both of the plan's aims for the stop, 30 fJ at the
+  0.4 V setting and 10 um2 of added area. The hold capacitor of 8 um by
+  0.6 um is 10.2 um2 in each.
+* The slow pull-down of hold_16 and hold_26 leaves the sense node between
+  the rails during a long evaluation, so the diodes' switch and the
+  pull-down both conduct and drain the lifted node. Their energy at the
+  0.4 V setting is 18 fJ to 19 fJ higher at 10 MHz than at 100 MHz, and the
+  supply charge then depends on the data by 1.9% on average and by up to
+  5.8%, nine and fourteen times the unchanged XOR's. A PMOS that pulls the
+  sense node fully up once the cut falls (hold_35 to hold_37, run
+  ``build/s6_hold35``) removes most of the rate dependence but draws 82 fJ
+  to 93 fJ and raises the level to 0.39 V to 0.48 V.
+* At the 0.4 V setting keep_6's supply charge depends on the data less than
+  the unchanged XOR's, and trim_4's about as much, but neither holds even
+  2 fF in band.
+* At the 0.8 V setting the SEL fixes work. The candidates on them draw no
+  lift, sense or diode charge there (at most 0.75 fJ, which the clock
+  couples onto the idle lift clock), and a SEL change takes effect in the
+  next evaluation: 0.903 V at tt and 0.808 V at ss for hold_26, every one of
+  its eleven evaluations in band at each corner. hold_7 and hold_16, which
+  lack the fixes, give 0.660 V and 0.645 V in the first 0.8 V evaluation at
+  ss and settle over four.
+
+The chosen stop
+~~~~~~~~~~~~~~~
+
+No candidate of the sixth round holds a window under the samples, so each
+falls short of one B input plus 10 um of Metal2 by the whole of it. hold_26
+comes nearest and is the one taken forward. Its 2 fF anchor fails 3 of 120
+sample cases, by at most 11 mV (0.471 V at tt and 10 MHz), and it holds the
+band nominally from 2 fF to one B input of its own kind plus 10 um of
+Metal2 with gate inputs, at both settings, tt and ss, 10 and 100 MHz and
+20 ps to 200 ps edges. hold_16 fails fewer cases at 2 fF (2 of 120), but it
+lacks the SEL fixes, and its first 0.8 V evaluation after a SEL change
+leaves the band. Under the samples, hold_26 leaves the band at the
+heaviest load by up to 15 mV (0.325 V at ss), in 21 of 120 cases.
+
+Before hold_26 can be drawn, its spread under mismatch has to shrink by at
+least 11 mV at the top of the band and 15 mV at the bottom, its sense node has to end at a rail
+so that its energy and its charge spread no longer depend on the rate and
+the data, and its cost has to come down from 69 fJ and 23 um2 towards the
+plan's 30 fJ and 10 um2. None of these was reached in this round, so the
+redraw waits for the plan. The misses are listed in ``signoff/pending``
+under ``release:rating:fanout_load`` and ``release:stop:``.

@@ -585,6 +585,66 @@ foreach {name lift pull_down} {
         {*}[stop_diodes {w=0.7u l=0.13u} w=1u $pull_down tail]]
 }
 
+# Sixth round: hold_26 with the slow pull-down's source on a floor one
+# NMOS threshold above VSS, so that the diode source falls less far and
+# couples less into the low output after the 100 MHz read
+study::candidate hold hold_31 "hold_26 with the diode source pulled down to the level of an NMOS diode w=0.15u l=0.13u" [list \
+    {*}[stop_supply {w=2.8u l=0.5u} {w=8u l=0.6u}] \
+    {*}[stop_cut {w=1u l=0.13u} {w=0.15u l=2u} removed] \
+    {*}[stop_diodes {w=0.7u l=0.13u} w=1u l=6u floor] \
+    [list add "XFL floor floor VSS VSS $nmos w=0.15u l=0.13u"]]
+
+# Sixth round: hold_26 with a long NMOS, gate on VDD, between the diode
+# source and the slow pull-down. At tt it caps the pull-down's current and
+# so slows the fall, at ss the low sense still sets it.
+study::candidate hold hold_32 "hold_26 with an NMOS w=0.15u l=6u, gate on VDD, in series above the slow pull-down" [list \
+    {*}[stop_supply {w=2.8u l=0.5u} {w=8u l=0.6u}] \
+    {*}[stop_cut {w=1u l=0.13u} {w=0.15u l=2u} removed] \
+    {*}[stop_diodes {w=0.7u l=0.13u} w=1u l=6u] \
+    [list connect XDN d diode_pull] \
+    [list add "XDL diode VDD diode_pull VSS $nmos w=0.15u l=6u"]]
+
+# Sixth round: the diode source pulled down by a delayed copy of the
+# sense node, so that its charge lifts the low output back for a while and
+# the fall then ends early at both corners. Two inverters, the second with
+# a long PMOS, make the copy, and the pull-down no longer loads the sense.
+proc late_sense {rise} {
+    global nmos pmos
+    return [list \
+        [list add "XIP1 sense_n sense VDD VDD $pmos w=0.15u l=0.13u"] \
+        [list add "XIN1 sense_n sense VSS VSS $nmos w=0.15u l=0.13u"] \
+        [list add "XIP2 sense_late sense_n VDD VDD $pmos $rise"] \
+        [list add "XIN2 sense_late sense_n VSS VSS $nmos w=0.15u l=0.13u"] \
+        [list connect XDN g sense_late]]
+}
+foreach {name rise} {
+    hold_33 {w=0.15u l=2u}
+    hold_34 {w=0.15u l=5u}
+} {
+    study::candidate hold $name "hold_26 with the diode source pulled down by an NMOS w=0.15u l=1u on a delayed copy of the sense node, second inverter PMOS $rise" [list \
+        {*}[stop_supply {w=2.8u l=0.5u} {w=8u l=0.6u}] \
+        {*}[stop_cut {w=1u l=0.13u} {w=0.15u l=2u} removed] \
+        {*}[stop_diodes {w=0.7u l=0.13u} w=1u l=1u] \
+        {*}[late_sense $rise]]
+}
+
+# Sixth round: hold_26 with a PMOS from the stop supply to the sense node,
+# gate on the cut node, which pulls the sense fully up once the cut falls.
+# A sense node left between the rails holds the diodes' switch and their
+# pull-down partly on together, which drains the lifted node for as long as
+# the evaluation lasts.
+foreach {name lift keeper} {
+    hold_35 {w=2.8u l=0.5u} w=0.3u
+    hold_36 {w=2.8u l=0.5u} w=1u
+    hold_37 {w=2.4u l=0.5u} w=0.3u
+} {
+    study::candidate hold $name "hold_26 with a lift capacitor $lift and the sense pulled up after the cut by a PMOS $keeper l=0.13u" [list \
+        {*}[stop_supply $lift {w=8u l=0.6u}] \
+        {*}[stop_cut {w=1u l=0.13u} {w=0.15u l=2u} removed] \
+        {*}[stop_diodes {w=0.7u l=0.13u} w=1u l=6u] \
+        [list add "XSK sense cut stop_supply VDD $pmos $keeper l=0.13u"]]
+}
+
 # Meter the held cut-offs of hold_7's drawing
 foreach name {hold_11 hold_12 hold_13 hold_14 hold_15 hold_16 hold_17 hold_18 hold_19 hold_20 hold_21 hold_22} {
     study::set_meters $name [dict get $study::meters hold_7]
@@ -600,7 +660,7 @@ foreach name {hold_11 hold_12 hold_13 hold_14 hold_15 hold_16 hold_17 hold_18 ho
 }
 
 # Meter the stops on the lift clock and the stop supply
-foreach name {keep_1 keep_2 keep_3 keep_4 keep_5 keep_6 keep_7 keep_8 trim_1 trim_2 trim_3 trim_4 trim_5 hold_8 hold_9 hold_10 hold_23 hold_24 hold_25 hold_26 hold_27 hold_28 hold_29 hold_30} {
+foreach name {keep_1 keep_2 keep_3 keep_4 keep_5 keep_6 keep_7 keep_8 trim_1 trim_2 trim_3 trim_4 trim_5 hold_8 hold_9 hold_10 hold_23 hold_24 hold_25 hold_26 hold_27 hold_28 hold_29 hold_30 hold_31 hold_32 hold_33 hold_34 hold_35 hold_36 hold_37} {
     set meters [list \
         {clock VDD {@clock_first @clock_second XKP1} net} \
         {restore VDD {@precharge_x @precharge_x_n @latch_x @latch_x_n} net} \
@@ -611,12 +671,12 @@ foreach name {keep_1 keep_2 keep_3 keep_4 keep_5 keep_6 keep_7 keep_8 trim_1 tri
     set diodes {}
     if {![string match trim_* $name]} {
         lappend meters {diodes stop_supply {XDS} net}
-        set diodes {XDX XDY XDS XDN}
+        set diodes {XDX XDY XDS XDN XFL XDL XIP1 XIN1 XIP2 XIN2}
     }
     study::set_meters $name $meters
     study::set_area_parts $name [list \
         lift {XKP1 XKP2 XKN1 XKN2 XLC XLH XLP XSW XSO} \
-        sense {XSP1 XSP2 XSR XSH} \
+        sense {XSP1 XSP2 XSR XSH XSK} \
         diodes $diodes \
         switch {XGP XGN XCS} \
         limiter {XCL XBY} \

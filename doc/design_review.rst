@@ -245,7 +245,10 @@ measured figures through it.
        cut-off hold_7 reaches 1.75 fF to 6.5 fF at both settings, tt and
        ss, 10 and 100 MHz and 20 ps to 200 ps edges, nominally, but 3 of
        40 mismatch samples at 2 fF leave the band, and it is not drawn yet
-       (W1 to W6 below).
+       (W1 to W6 below). The sixth round's chosen stop, hold_26, holds 2 fF
+       to one B input plus 10 um of Metal2 with gate inputs nominally, at
+       both settings, tt and ss, 10 and 100 MHz and 20 ps to 200 ps edges,
+       but no window under 30 samples at tt and ss.
        The routed block and its check are built (see R11 and R14).
        *Open.*
    * - R16
@@ -398,7 +401,12 @@ reasoned.
        shrink the nominal spread until about 30 mV fits at each end, and
        run the study again with 30 samples.
      - The study's own run (Load-window study, section Mismatch) finds 3
-       of 40 samples out at 2 fF. Not fixed. *Open.*
+       of 40 samples out at 2 fF. The sixth round searches the window with
+       30 samples at tt and ss on both ends (``-sample_at ends``). Its
+       chosen stop, hold_26, keeps hold_7's sense and diode sizes, because
+       four times their area slowed the fall at ss (keep_1 to keep_3,
+       hold_21, hold_22), and fails 3 of 120 sample cases at 2 fF and 21 at
+       one B input plus 10 um of Metal2. Not fixed. *Open.*
    * - W2
      - Raising SEL does not take effect in the next evaluation. At SEL
        high the lifted node is no longer precharged, and the diodes' source
@@ -410,7 +418,11 @@ reasoned.
      - Open the diodes' path at SEL high, keep the lifted node defined at
        both settings, and run a bench that switches SEL while the row is
        clocked.
-     - Not built. *Open.*
+     - The study's SEL change (``-sel_switch``) judges every evaluation
+       against its setting. hold_26 drives the lift from NOR(clk_n, SEL) and
+       feeds the sense and the diodes from a supply that SEL holds at VSS,
+       and its first 0.8 V evaluation gives 0.903 V at tt and 0.808 V at ss.
+       The bench of a clocked row waits for the redraw. *Open.*
    * - W3
      - Under mismatch the supply charge depends on the data. In samples 1
        to 3 the energy with X = 1 less that with X = 0 is -0.09 fJ,
@@ -420,7 +432,11 @@ reasoned.
        the unchanged XOR.
      - high
      - As for W1, and add a mismatch case to the energy bench.
-     - Not built. *Open.*
+     - The study's ``-charge_samples 30`` states the spread over 30 samples
+       at tt. hold_7 spreads 0.47% on average and 1.40% at worst, hold_26
+       1.93% and 5.59%, against 0.22% and 0.40% for the unchanged XOR
+       (Load-window study, section Cost of the candidates). Not fixed.
+       *Open.*
    * - W4
      - A capacitor stands in for the heavy end. Driving a real hold_7 B
        input plus 0.93 fF gives 0.376 V to 0.381 V at ss and 100 MHz,
@@ -429,8 +445,10 @@ reasoned.
      - medium
      - Run the window with driven inputs counted by kind, and measure the
        input loads again with the changed cell.
-     - Not built. The window bench of a redrawn cell must drive gate
-       inputs at its heavy end. *Open.*
+     - The study's heavy end of gate inputs (``-heavy 1B+10um``) loads the
+       candidate with a B input of its own kind and 10 um of Metal2. hold_26
+       gives 0.343 V there at ss and 100 MHz, against 0.389 V into 5.6 fF.
+       The input loads of the redrawn cell wait for the redraw. *Open.*
    * - W5
      - The swing creeps with the clock rate, the fault that R1 rejected. At
        5.6 fF it is 0.420 V at 100 MHz and 0.352 V at 10 MHz at ss, because
@@ -439,8 +457,12 @@ reasoned.
      - medium
      - Hold the low output weakly after the cut instead of opening the
        diodes' source.
-     - The Load-window study traces the same rise in hold_3. Not built.
-       *Open.*
+     - The sixth round traces the rise to the floating diodes' source, which
+       hands its charge to the low output. Pulling the source down after the
+       trip (hold_8 to hold_34) removes the rise, and a slow pull-down keeps
+       the lift-back that offsets the load. hold_26 still moves by about
+       30 mV between 100 MHz and 10 MHz at each corner, through the
+       pull-down's late coupling into the output. *Open.*
    * - W6
      - The energy and the area are costly for what they buy. The lift
        capacitor takes 12.2 fJ from the clock and the refill of the lifted
@@ -449,7 +471,10 @@ reasoned.
        and its reset stay drawn though unused.
      - medium
      - Remove the C1b path and size the lift against the window it buys.
-     - Listed as a miss in the Load-window study. *Open.*
+     - The study's ``remove`` edit takes C1b, its switch and its reset out
+       (2.33 um2 in hold_26), and ``-split`` meters each part. hold_26 draws
+       69.0 fJ and adds 23.0 um2, against the plan's 30 fJ and 10 um2, and
+       both misses are listed in ``signoff/pending``. *Open.*
    * - W7
      - The routed block's nets of up to 6.75 fF lie outside the window at
        the 0.8 V setting, which ends at 6.5 fF, 0.683 V there without
@@ -511,9 +536,12 @@ round of the Load-window study works on them.
      - The study's energy split (``-split``) meters the sense and the
        diodes at both settings and rates. In hold_7 the sense draws
        0.02 fJ at 100 MHz and 0.25 fJ at 10 MHz at the 0.8 V setting. The
-       candidates on the SEL fixes stop it (R19_COVER). The energy bench of
-       the redrawn cell over samples comes with the redraw (step 5).
-       *Open.*
+       candidates on the SEL fixes draw nothing through the sense and the
+       diodes there, and hold_26 draws 29.10 fJ at both rates. At the 0.4 V
+       setting hold_26 still draws 18.6 fJ more at 10 MHz than at 100 MHz,
+       because its sense node stays between the rails (Load-window study,
+       section Cost of the candidates). The energy bench of the redrawn cell
+       over samples comes with the redraw (step 5). *Open.*
    * - R20
      - The idle copy of the power-term bench never fires its sense, so it
        cancels the clock but not the lifted node's refill of about 12 fJ, and

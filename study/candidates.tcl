@@ -311,6 +311,15 @@ foreach {name diode_width hold_width} {
 # sense node low and another bypasses the tail limiter, and C1b is left off,
 # so that C1a alone shares the charge with the output.
 study::role sel_switch SEL {d e}
+
+# Hold the sense low and bypass the limiter at SEL high, with C1b off
+proc held_at_sel {} {
+    global nmos
+    return [list \
+        [list add "XSH sense SEL VSS VSS $nmos w=0.15u l=0.13u"] \
+        [list add "XBY tail_limit SEL d VSS $nmos w=0.5u l=0.13u"] \
+        [list connect @sel_switch g VSS]]
+}
 foreach {name diode_width lift_width} {
     hold_5 0.7u 1.5u
     hold_6 0.8u 1.5u
@@ -318,9 +327,7 @@ foreach {name diode_width lift_width} {
 } {
     study::candidate hold $name "PMOS diodes w=$diode_width, lift capacitor w=$lift_width l=0.5u, lift hold w=8u l=0.6u, sense held and limiter bypassed on SEL, C1b off, Q1 w=0.5u l=0.13u, tail limiter w=0.15u l=2u, C1a w=1.5u l=1u" [list \
         {*}[hold_edits $diode_width $lift_width 8u] \
-        [list add "XSH sense SEL VSS VSS $nmos w=0.15u l=0.13u"] \
-        [list add "XBY tail_limit SEL d VSS $nmos w=0.5u l=0.13u"] \
-        [list connect @sel_switch g VSS]]
+        {*}[held_at_sel]]
 }
 
 # Sixth round: the lift clock, lclk = NOR(clk_n, SEL), which follows clk_i
@@ -481,25 +488,28 @@ foreach {name sink_width} {
 } {
     study::candidate sink $name "hold_7 with the diodes kept on after the cut and an off NMOS w=$sink_width l=0.13u across the cut switch" [list \
         {*}[hold_edits 0.7u 1.7u 8u] \
-        [list add "XSH sense SEL VSS VSS $nmos w=0.15u l=0.13u"] \
-        [list add "XBY tail_limit SEL d VSS $nmos w=0.5u l=0.13u"] \
-        [list connect @sel_switch g VSS] \
+        {*}[held_at_sel] \
         [list connect XDS g VSS] \
         [list add "XKP tail_cut VSS tail_limit VSS $nmos w=$sink_width l=0.13u"]]
 }
 
-# Sixth round: hold_7's sense and diodes with the lift clock, the stop
-# supply and the diode source pulled down after the trip, C1b removed, and
-# a wider lift capacitor, which trips the sense after a smaller fall
+# Sixth round: hold_7's sense and diodes on the stop supply, C1b removed
+proc supplied_hold {lift pull_down {target VSS}} {
+    return [list \
+        {*}[stop_supply $lift {w=8u l=0.6u}] \
+        {*}[stop_cut {w=1u l=0.13u} {w=0.15u l=2u} removed] \
+        {*}[stop_diodes {w=0.7u l=0.13u} w=1u $pull_down $target]]
+}
+
+# Sixth round: the diode source pulled down fast after the trip, with a
+# wider lift capacitor, which trips the sense after a smaller fall
 foreach {name lift} {
     hold_8 {w=1.7u l=0.5u}
     hold_9 {w=2.2u l=0.5u}
     hold_10 {w=2.8u l=0.5u}
 } {
-    study::candidate hold $name "sense PMOS w=1u l=0.13u, diodes w=0.7u l=0.13u, lift capacitor $lift, lift hold w=8u l=0.6u, tail limiter w=0.15u l=2u, diodes pulled down after the trip, C1b removed" [list \
-        {*}[stop_supply $lift {w=8u l=0.6u}] \
-        {*}[stop_cut {w=1u l=0.13u} {w=0.15u l=2u} removed] \
-        {*}[stop_diodes {w=0.7u l=0.13u} w=1u l=1u]]
+    study::candidate hold $name "sense PMOS w=1u l=0.13u, diodes w=0.7u l=0.13u, lift capacitor $lift, lift hold w=8u l=0.6u, tail limiter w=0.15u l=2u, diodes pulled down after the trip, C1b removed" \
+        [supplied_hold $lift l=1u]
 }
 
 # Sixth round: hold_7 with its diode source pulled down after the trip
@@ -514,9 +524,7 @@ foreach {name pull_down} {
 } {
     study::candidate hold $name "hold_7 with the diode source pulled down after the trip by an NMOS $pull_down" [list \
         {*}[hold_edits 0.7u 1.7u 8u] \
-        [list add "XSH sense SEL VSS VSS $nmos w=0.15u l=0.13u"] \
-        [list add "XBY tail_limit SEL d VSS $nmos w=0.5u l=0.13u"] \
-        [list connect @sel_switch g VSS] \
+        {*}[held_at_sel] \
         [list add "XDN diode sense VSS VSS $nmos $pull_down"]]
 }
 
@@ -531,9 +539,7 @@ foreach {name lift pull_down} {
 } {
     study::candidate hold $name "hold_7 with a lift capacitor w=$lift l=0.5u and the diode source pulled down after the trip by an NMOS $pull_down" [list \
         {*}[hold_edits 0.7u $lift 8u] \
-        [list add "XSH sense SEL VSS VSS $nmos w=0.15u l=0.13u"] \
-        [list add "XBY tail_limit SEL d VSS $nmos w=0.5u l=0.13u"] \
-        [list connect @sel_switch g VSS] \
+        {*}[held_at_sel] \
         [list add "XDN diode sense VSS VSS $nmos $pull_down"]]
 }
 
@@ -547,9 +553,7 @@ foreach {name diode_width diode_length lift} {
 } {
     study::candidate hold $name "hold_16 with diodes w=$diode_width l=$diode_length and a lift capacitor w=$lift l=0.5u" [list \
         {*}[hold_edits $diode_width $lift 8u $diode_length] \
-        [list add "XSH sense SEL VSS VSS $nmos w=0.15u l=0.13u"] \
-        [list add "XBY tail_limit SEL d VSS $nmos w=0.5u l=0.13u"] \
-        [list connect @sel_switch g VSS] \
+        {*}[held_at_sel] \
         [list add "XDN diode sense VSS VSS $nmos w=0.15u l=6u"]]
 }
 
@@ -562,10 +566,8 @@ foreach {name lift} {
     hold_25 {w=3.4u l=0.5u}
     hold_26 {w=2.8u l=0.5u}
 } {
-    study::candidate hold $name "sense PMOS w=1u l=0.13u, diodes w=0.7u l=0.13u, lift capacitor $lift, lift hold w=8u l=0.6u, tail limiter w=0.15u l=2u, diode source pulled down after the trip by an NMOS w=0.15u l=6u, lift clock and stop supply, C1b removed" [list \
-        {*}[stop_supply $lift {w=8u l=0.6u}] \
-        {*}[stop_cut {w=1u l=0.13u} {w=0.15u l=2u} removed] \
-        {*}[stop_diodes {w=0.7u l=0.13u} w=1u l=6u]]
+    study::candidate hold $name "sense PMOS w=1u l=0.13u, diodes w=0.7u l=0.13u, lift capacitor $lift, lift hold w=8u l=0.6u, tail limiter w=0.15u l=2u, diode source pulled down after the trip by an NMOS w=0.15u l=6u, lift clock and stop supply, C1b removed" \
+        [supplied_hold $lift l=6u]
 }
 
 # Sixth round: the diode source pulled down into the tail after the trip,
@@ -579,10 +581,8 @@ foreach {name lift pull_down} {
     hold_29 {w=2.2u l=0.5u} l=1u
     hold_30 {w=3.4u l=0.5u} l=1u
 } {
-    study::candidate hold $name "sense PMOS w=1u l=0.13u, diodes w=0.7u l=0.13u, lift capacitor $lift, lift hold w=8u l=0.6u, tail limiter w=0.15u l=2u, diode source pulled into the tail after the trip by an NMOS w=0.15u $pull_down, lift clock and stop supply, C1b removed" [list \
-        {*}[stop_supply $lift {w=8u l=0.6u}] \
-        {*}[stop_cut {w=1u l=0.13u} {w=0.15u l=2u} removed] \
-        {*}[stop_diodes {w=0.7u l=0.13u} w=1u $pull_down tail]]
+    study::candidate hold $name "sense PMOS w=1u l=0.13u, diodes w=0.7u l=0.13u, lift capacitor $lift, lift hold w=8u l=0.6u, tail limiter w=0.15u l=2u, diode source pulled into the tail after the trip by an NMOS w=0.15u $pull_down, lift clock and stop supply, C1b removed" \
+        [supplied_hold $lift $pull_down tail]
 }
 
 # Sixth round: hold_26 with the slow pull-down's source on a floor one
@@ -639,9 +639,7 @@ foreach {name lift keeper} {
     hold_37 {w=2.4u l=0.5u} w=0.3u
 } {
     study::candidate hold $name "hold_26 with a lift capacitor $lift and the sense pulled up after the cut by a PMOS $keeper l=0.13u" [list \
-        {*}[stop_supply $lift {w=8u l=0.6u}] \
-        {*}[stop_cut {w=1u l=0.13u} {w=0.15u l=2u} removed] \
-        {*}[stop_diodes {w=0.7u l=0.13u} w=1u l=6u] \
+        {*}[supplied_hold $lift l=6u] \
         [list add "XSK sense cut stop_supply VDD $pmos $keeper l=0.13u"]]
 }
 

@@ -146,13 +146,8 @@ namespace eval study {
                 if {[llength $list] == 0} {
                     error "case $key has no swings"
                 }
-                foreach swing $list {
-                    if {![string is double -strict $swing]} {
-                        error "swing '$swing' of case $key is not a number"
-                    }
-                    if {![in_band $setting $swing]} {
-                        return bad
-                    }
+                if {![all_in_band $setting $list "of case $key"]} {
+                    return bad
                 }
             }
             incr index
@@ -717,6 +712,21 @@ namespace eval study {
         expr {$swing >= $low && $swing <= $high}
     }
 
+    # Check that every swing of a list lies in the band
+    # A word that is not a number fails, named by where it came from.
+    proc all_in_band {setting swings where} {
+        set good 1
+        foreach swing $swings {
+            if {![string is double -strict $swing]} {
+                error "swing '$swing' $where is not a number"
+            }
+            if {![in_band $setting $swing]} {
+                set good 0
+            }
+        }
+        return $good
+    }
+
     # Find the widest run of loads around the anchor with every swing in band
     # The table maps each load to the list of its swings over every case.
     # A load with no swings counts as out of band. Returns the lowest and
@@ -737,16 +747,8 @@ namespace eval study {
         set good {}
         foreach load $loads {
             set swings [dict get $table $load]
-            set ok [expr {[llength $swings] > 0}]
-            foreach swing $swings {
-                if {![string is double -strict $swing]} {
-                    error "swing '$swing' at $load fF is not a number"
-                }
-                if {![in_band $setting $swing]} {
-                    set ok 0
-                }
-            }
-            lappend good $ok
+            set ok [all_in_band $setting $swings "at $load fF"]
+            lappend good [expr {$ok && [llength $swings] > 0}]
         }
         if {![lindex $good $position]} {
             return {}
@@ -820,16 +822,7 @@ namespace eval study {
             if {[llength $list] == 0} {
                 error "case $key has no swings"
             }
-            set bad 0
-            foreach swing $list {
-                if {![string is double -strict $swing]} {
-                    error "swing '$swing' of case $key is not a number"
-                }
-                if {![in_band $setting $swing]} {
-                    set bad 1
-                }
-            }
-            incr out $bad
+            incr out [expr {![all_in_band $setting $list "of case $key"]}]
             if {[regexp {_s[0-9]+$} $key]} {
                 lappend drawn {*}$list
             } else {

@@ -588,3 +588,131 @@ round of the Load-window study works on them.
        12.0 fJ for the refill, 10.2 um2 for the hold capacitor), tries the
        trim family without diodes first, and lists the chosen stop's misses
        of the energy and area aims in ``signoff/pending``. *Open.*
+
+Review of the sixth round's choice
+----------------------------------
+
+The stop that the sixth round of the Load-window study takes forward,
+hold_26, was reviewed once against the requirements and the plan. The
+review reran the study's runner for hold_26, which reproduced its nominal
+figures, and ran about 100 decks of the study's form in its own scratch
+folder. Its decks were scratch runs and are not kept in the project, so
+the figures here are the review's own. Y5's wiring is an estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - The swing moves with the evaluation time in both directions, so
+       10 MHz and 100 MHz do not bound it. At ss and 5.6 fF it is 0.391 V
+       at 100 MHz, 0.342 V at 50 MHz, 0.353 V at 25 MHz and 0.365 V at
+       10 MHz. At one B input plus 10 um it falls to 0.319 V at 50 MHz and
+       to 0.317 V with the 5 ns evaluation of a first-level gate at
+       100 MHz, below the band without mismatch. The diodes lift the low
+       output back after the peak at 3 ns, and only the slow pull-down of
+       their source brings it down again. hold_7 moves in one direction.
+     - high
+     - Judge the window over every evaluation time from the 100 MHz read
+       to the 10 MHz read, and make the pull-down act before the lift-back
+       ends, or remove the lift-back.
+     - Not built. The study's runner reads two evaluation times.
+       *Open.*
+   * - Y2
+     - At ss and 100 MHz the cut node still sits at 1.35 V at the read and
+       falls 4 ns to 5 ns after the clock edge, so the ss swing follows the
+       bench's fixed 2.5 ns delay between levels. With a 2.8 ns delay the
+       heavy end gives 0.330 V. Measured to the level that the stop reaches
+       at 10 MHz, the 90% evaluation time at ss and 5.6 fF is 2.20 ns to
+       2.25 ns, against the study's 2.001 ns and the limit of 2.2 ns.
+     - high
+     - Run the window with the delay that the delay network gives at each
+       corner, and measure the evaluation time against the stop's own
+       level.
+     - Not built. The cascade bench on the extracted delay network waits
+       for steps 10 and 11 of the plan (R22). *Open.*
+   * - Y3
+     - The supply charge shows the output bit. Over 10 samples at tt the
+       spread over the data is 1.42 fJ on average and 4.00 fJ at worst at
+       100 MHz, and 2.84 fJ and 7.04 fJ at 10 MHz, against 0.043 fJ and
+       0.062 fJ, and 0.021 fJ and 0.034 fJ, for the unchanged XOR. That is
+       33 times and 135 times as much charge. The difference follows the
+       output value.
+     - high
+     - Make the charge spread a condition of the choice, in fJ and in
+       percent, at both rates and at ss.
+     - The study's ``-charge_samples`` states the spread in percent at
+       100 MHz and tt, and the miss is listed as
+       ``release:stop:charge_spread``. The 10 MHz and ss cases are not
+       run. *Open.*
+   * - Y4
+     - The shortfall was not given in inputs and wire, and the worst low
+       sample is 0.324 V at 5.6 fF, 16 mV below the band, not 15 mV.
+     - medium
+     - State the load that holds under the samples in inputs and wire,
+       with the corrected margins.
+     - The Load-window study, section The chosen stop, now states that
+       hold_26 holds no load under the samples, 0 A and 0 B inputs and no
+       wire, and gives the 16 mV. Samples at loads between 2 fF and 5.6 fF
+       were not run, since a window must contain 2 fF. *Fixed.*
+   * - Y5
+     - The stop's ten new nodes carry no wiring in the study. With an
+       estimate of 0.2 fF to 0.6 fF on each, and 0.4 fF more on each of X
+       and X_N, the top of the band at tt rises by 6 mV to 8 mV.
+     - medium
+     - Put estimated or extracted wiring on the stop's nodes before the
+       choice is final.
+     - Not built. The redrawn cell's extraction would give it. *Open.*
+   * - Y6
+     - A SEL change in the middle of an evaluation gives a swing in
+       neither band when SEL falls, 0.642 V at tt and 0.560 V at ss, with
+       the right logic value, and the next evaluation is back in band.
+     - low
+     - State that SEL changes only while the clock is low, or that the
+       evaluation in which it changes has no stated swing, and bench that
+       rule.
+     - The study's ``-sel_switch`` changes SEL while both clocks are low.
+       The rule is for the plan. *Open.*
+   * - Y7
+     - The choice rests on unequal evidence. hold_16 fails fewer sample
+       cases at 2 fF and costs less, but was never sampled at its heavy
+       end, hold_23 (the SEL fixes on hold_16's lift) was never sampled,
+       and hold_7 has 10 samples on the fifth round's bench only.
+     - medium
+     - Run hold_23 and hold_7 with the SEL fixes on one complete bench
+       before choosing.
+     - Not built. *Open.*
+   * - Y8
+     - The energy miss quotes 69 fJ at 100 MHz. hold_26 draws 87.6 fJ at
+       10 MHz and 96.7 fJ on one sample, against the aim of 30 fJ.
+     - low
+     - State both rates and the worst sample.
+     - ``release:stop:energy`` gives both rates. The worst sample is the
+       review's own figure. *Open.*
+   * - Y9
+     - The data pattern always alternates the falling output. A pattern
+       that repeats it raised hold_26's nominal spread from 0.198% to
+       0.245% at 100 MHz and moved the swings by 1 mV at most.
+     - low
+     - Add a repeating pattern to the energy and sample runs.
+     - Not built. *Open.*
+   * - Y10
+     - The high output rises 55 mV to 63 mV above VDD at ss and 100 MHz,
+       with the lifted node at 1.39 V at tt and 1.25 V at ss, and the study
+       does not report the high side.
+     - low
+     - Report the high side with the window.
+     - Not built. The runner reads the swing only. *Open.*
+
+The review's verdict is that hold_26 is not drawn. Its nominal window
+holds only at the two read times of the bench, its ss figures follow the
+bench's clock delay, and its supply charge shows the output bit. hold_7
+moves with the rate in one direction, costs about 20 fJ less and leaks
+less. The next round has to time the diodes' pull-down so that the swing
+moves in one direction with the evaluation time, and compare hold_23 and
+hold_7 with the SEL fixes on one bench that reads every evaluation time.

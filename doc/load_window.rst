@@ -852,8 +852,9 @@ The lift capacitor and the refill take 24.2 fJ of hold_7's 48.8 fJ at the
 0.4 V setting, as the review found (12.2 fJ and 12.0 fJ). Most of the refill
 is drawn by the sense, which charges the sense node and the gates on it to
 the lifted level in every cycle. At the 0.8 V setting the clock still lifts
-the node, which SEL no longer refills, and the sense draws ten times more at
-10 MHz than at 100 MHz (R19), although both are small beside the total.
+the node, which SEL no longer refills, and the sense draws more than ten times
+as much at 10 MHz as at 100 MHz (R19), although both are small beside the
+total.
 
 The added area is taken as in the earlier rounds, gate area plus 0.68 um of
 contacted diffusion for each um of width, in um2.
@@ -899,13 +900,15 @@ hold_11-19  hold_7 with the diodes' source pulled down after the trip, by a
 hold_20-22  hold_16 with diodes of 0.26 um length, and with twice their
             width as well (four times the area).
 hold_23-26  hold_16's slow pull-down of 6 um on the SEL fixes, with C1b
-            removed and lift capacitors from 2.2 um to 3.4 um wide.
+            removed and lift capacitors from 2.6 um to 3.4 um wide.
 hold_27-30  hold_26 with the diodes' source pulled into the tail instead of
             VSS.
 hold_31-34  hold_26 with the diodes' source pulled down to a floor one NMOS
             threshold above VSS (hold_31), through a long series NMOS
             (hold_32), or by a delayed copy of the sense node (hold_33 and
             hold_34).
+hold_35-37  hold_26 with a PMOS, gate on the cut node, that pulls the sense
+            node fully up once the cut falls.
 ==========  ==================================================================
 
 The SEL fixes drive the lift capacitor and the refill from a lift clock,
@@ -920,8 +923,9 @@ in hold_7. The sizes are in ``study/candidates.tcl``.
 Screening
 ~~~~~~~~~
 
-Every candidate ran nominally at 2 fF and 5.6 fF with 50 ps edges and
-``-sweep``, and its 0.8 V setting at 2 fF and at the ends of any window.
+Every candidate ran nominally at 2 fF and 5.6 fF with ``-sweep``, and its
+0.8 V setting at 2 fF and at the ends of any window. The table below takes
+the 50 ps cases of each run.
 
 ::
 
@@ -939,16 +943,32 @@ Every candidate ran nominally at 2 fF and 5.6 fF with 50 ps edges and
     tclsh study/load_window.tcl -jobs 8 -first candidate -runs build/s6_hold26 -only hold_26 -sweep -loads "2 5.6" -edges "20 50 200"
     tclsh study/load_window.tcl -jobs 8 -first candidate -runs build/s6_hold27 -only hold_27,hold_28,hold_29,hold_30 -sweep -loads "2 5.6"
     tclsh study/load_window.tcl -jobs 4 -first candidate -runs build/tune/r7 -only hold_31,hold_32,hold_33,hold_34 -sweep -loads "2 5.6" -sel_switch
+    tclsh study/load_window.tcl -jobs 4 -first candidate -runs build/s6_hold35 -only hold_35,hold_36,hold_37 -sweep -loads "2 5.6" -split -sel_switch
 
-The four runs of keep and trim made 24, 48, 48 and 36 runs in 74 s, 191 s,
-178 s and 130 s of wall time, with their CPU time not recorded. The others
-made 40, 36, 12, 36, 80, 40, 50, 48 and 48 runs in 228 s, 62 s, 58 s, 170 s,
-347 s, 156 s, 239 s, 77 s and 74 s of wall time and 538 s, 361 s, 158 s,
-424 s, 887 s, 375 s, 583 s, 485 s and 511 s of user CPU time, as reported by
-GNU time, on a machine that was running other simulations. The last made
-64 runs in 281 s of wall time and 1022 s of user CPU time. The runs of the
-keep, trim and hold_31 to hold_34 candidates were made in a second checkout
-of the project with the same runner and netlist.
+The runs took the times below, as reported by GNU time, on a machine that
+was running other simulations. The runs under ``build/explore`` and
+``build/tune`` were made in a second checkout of the project with the same
+runner and netlist, and the CPU time of the first four was not recorded.
+
+=====================  ======  ==========  ===========
+Run folder             Runs    Wall, s     User CPU, s
+=====================  ======  ==========  ===========
+build/explore/r1       24      74          not recorded
+build/explore/r2       48      191         not recorded
+build/explore/r3       48      178         not recorded
+build/explore/r4       36      130         not recorded
+build/s6_sink          40      228         538
+build/s6_hold8         36      62          361
+build/s6_hold11        12      58          158
+build/s6_hold12        36      170         424
+build/s6_hold15        80      347         887
+build/s6_hold20        40      156         375
+build/s6_hold23        50      239         583
+build/s6_hold26        48      77          485
+build/s6_hold27        48      74          511
+build/tune/r7          64      281         1022
+build/s6_hold35        54      258         870
+=====================  ======  ==========  ===========
 
 The table gives the lowest and highest 0.4 V swing in volts over 2 fF and
 5.6 fF at each corner and rate, and the ratio of the highest swing to the
@@ -1000,6 +1020,9 @@ hold_31     0.382 to 0.399  0.369 to 0.397  0.387 to 0.397  0.321 to 0.345  1.24
 hold_32     0.398 to 0.409  0.387 to 0.404  0.399 to 0.427  0.329 to 0.350  1.30
 hold_33     0.412 to 0.447  0.409 to 0.444  0.370 to 0.382  0.362 to 0.393  1.23
 hold_34     0.390 to 0.423  0.396 to 0.432  0.375 to 0.390  0.349 to 0.379  1.24
+hold_35     0.431 to 0.454  0.440 to 0.466  0.388 to 0.419  0.391 to 0.416  1.20
+hold_36     0.432 to 0.456  0.442 to 0.468  0.387 to 0.433  0.395 to 0.420  1.21
+hold_37     0.446 to 0.466  0.456 to 0.479  0.403 to 0.444  0.406 to 0.429  1.19
 ==========  ==============  ==============  ==============  ==============  =====
 
 * Diodes left on after the cut (sink) pull the low output up to their own
@@ -1022,8 +1045,9 @@ hold_34     0.390 to 0.423  0.396 to 0.432  0.375 to 0.390  0.349 to 0.379  1.24
 * A slow pull-down, 3 um to 6 um long, leaves time for the lift-back, and a
   wider lift capacitor brings the level back into the band. hold_16 spans
   0.367 V to 0.439 V, a ratio of 1.20. The rest of its spread is the rate at
-  each corner. A trace of hold_26's deck at tt, 10 MHz and 2 fF shows the
-  diodes' source falling from 1.18 V to 0.37 V between 2.6 ns and 5 ns after
+  each corner. A copy of hold_26's deck at tt, 10 MHz and 2 fF
+  (``build/s6_hold26/hold_26/0v4_tt_10mhz_2.00/run.sp``) with its inner
+  nodes written out shows the diodes' source falling from 1.18 V to 0.37 V between 2.6 ns and 5 ns after
   the clock edge, after the 100 MHz read, which couples into the low output
   and lowers it by 50 mV. At ss the source falls later, between 5 ns and
   10 ns, while the lift-back is still under way at the read.
@@ -1043,6 +1067,63 @@ hold_34     0.390 to 0.423  0.396 to 0.432  0.375 to 0.390  0.349 to 0.379  1.24
   lowest point of the low output 0.434 V below VDD at tt and 0.392 V below it
   at ss, before any pull-down acts, so the corner gap starts at the trip.
 
+The next table gives every candidate's nominal window on the grid of 2 fF
+and 5.6 fF, its added area in um2, its energy per cycle in fJ at tt,
+100 MHz and 2 fF, and its 90% evaluation time at ss in ns, from each run's
+summary. The energy split at both rates and the charge spread over 30
+samples were run for the best candidate of each family only (section Cost
+of the candidates).
+
+==========  ============  ==========  ========  ========  ========
+Candidate   Window, fF    Added, um2  E 0.4 V   E 0.8 V   t90 ss
+==========  ============  ==========  ========  ========  ========
+sink_1      none          20.72       45.99     33.39     1.202
+sink_2      none          21.28       46.45     33.51     1.059
+keep_1      none          26.78       68.33     31.48     1.899
+keep_2      none          31.41       73.05     32.69     1.956
+keep_3      none          29.50       72.34     32.33     2.030
+keep_4      none          32.52       88.52     32.29     1.933
+keep_5      none          31.93       84.24     32.29     2.020
+keep_6      none          33.64       97.56     32.12     1.749
+keep_7      none          33.70       96.89     32.29     1.778
+keep_8      none          32.46       89.16     32.12     1.790
+trim_1      none          14.71       51.13     30.47     1.692
+trim_2      none          17.43       53.89     31.37     1.981
+trim_3      none          25.94       63.39     31.37     1.748
+trim_4      none          27.32       75.22     31.05     1.268
+trim_5      none          27.40       74.05     31.21     1.410
+hold_8      none          20.95       64.16     29.10     1.811
+hold_9      none          21.54       68.04     29.10     1.810
+hold_10     none          22.25       72.74     29.10     1.778
+hold_11     none          20.73       57.21     32.56     1.864
+hold_12     none          21.02       56.98     32.60     1.632
+hold_13     none          21.48       53.88     32.75     1.768
+hold_14     none          22.38       55.75     32.90     1.825
+hold_15     2.00 to 5.60  22.07       57.27     34.10     2.020
+hold_16     2.00 to 5.60  22.54       59.85     35.18     2.039
+hold_17     2.00 to 5.60  23.01       62.40     36.25     2.060
+hold_18     2.00 to 5.60  22.24       60.87     35.05     2.062
+hold_19     2.00 to 5.60  22.99       60.58     35.32     2.018
+hold_20     2.00 to 5.60  22.72       61.93     34.62     2.064
+hold_21     none          24.03       58.14     35.29     1.833
+hold_22     none          23.56       55.61     34.27     1.809
+hold_23     2.00 to 5.60  22.76       67.64     29.10     1.993
+hold_24     2.00 to 5.60  23.23       70.33     29.10     2.006
+hold_25     2.00 to 2.00  23.70       72.99     29.10     1.415
+hold_26     2.00 to 5.60  23.00       68.99     29.10     2.001
+hold_27     none          22.25       63.75     29.16     1.206
+hold_28     none          22.12       63.45     29.16     1.194
+hold_29     none          21.54       59.82     29.16     1.303
+hold_30     none          22.95       67.47     29.16     1.112
+hold_31     2.00 to 2.00  23.12       65.67     29.10     1.275
+hold_32     2.00 to 2.00  24.00       68.95     29.13     1.562
+hold_33     2.00 to 5.60  23.01       80.89     29.10     1.781
+hold_34     2.00 to 5.60  23.46       80.49     29.10     1.768
+hold_35     none          23.24       86.41     29.11     1.493
+hold_36     none          23.81       92.63     29.12     1.797
+hold_37     none          22.77       82.43     29.11     1.658
+==========  ============  ==========  ========  ========  ========
+
 hold_26's nominal figures hold with 20 ps and 200 ps edges too, within 3 mV
 (run ``build/s6_hold26``). At the 0.8 V setting hold_23 to hold_26 give
 0.80 V to 0.91 V at 2 fF and 0.74 V to 0.83 V at 5.6 fF.
@@ -1061,10 +1142,11 @@ both rates.
     tclsh study/load_window.tcl -jobs 8 -first candidate -runs build/study6_hold16 -only hold_16 -edges "20 50 200" -samples 30 -sample_corners "tt ss" -sample_edges 50 -sample_at ends -loads "2 3.5 5.6" -heavy 1B+10um -split -charge_samples 30 -sel_switch
     tclsh study/load_window.tcl -jobs 4 -first candidate -runs build/study6_hold26 -only hold_26 -edges "20 50 200" -samples 30 -sample_corners "tt ss" -sample_edges 50 -sample_at ends -loads "2 3.5 5.6" -heavy 1B+10um -split -charge_samples 30 -sel_switch
 
-The run of hold_16 was stopped once the samples of both ends had run at the
-0.4 V setting and at 2 fF at the 0.8 V setting, so 53 of the 132 cases at
-5.6 fF and 0.8 V were not run, and its heavy end of gate inputs, split and
-SEL change come from the cost run below, without samples. Its figures were
+The run of hold_16 was stopped, and its time not recorded, once the samples
+of both ends had run at the 0.4 V setting and at 2 fF at the 0.8 V setting.
+53 of its 132 cases at 5.6 fF and 0.8 V were not run, and its heavy end of
+gate inputs, split and SEL change come from the cost run below, without
+samples. Its figures were
 read from its run folders with the runner's own procedures. The run of hold_26 made 810 runs in 3218 s
 of wall time and 11268 s of user CPU time (plus 95 s of system time, as
 reported by GNU time), four runs at once on a machine that was running
@@ -1184,12 +1266,12 @@ the lift clock apart.
 * The slow pull-down of hold_16 and hold_26 leaves the sense node between
   the rails during a long evaluation, so the diodes' switch and the
   pull-down both conduct and drain the lifted node. Their energy at the
-  0.4 V setting is 18 fJ to 19 fJ higher at 10 MHz than at 100 MHz, and the
-  supply charge then depends on the data by 1.9% on average and by up to
-  5.8%, nine and fourteen times the unchanged XOR's. A PMOS that pulls the
-  sense node fully up once the cut falls (hold_35 to hold_37, run
-  ``build/s6_hold35``) removes most of the rate dependence but draws 82 fJ
-  to 93 fJ and raises the level to 0.39 V to 0.48 V.
+  0.4 V setting is 18 fJ to 19 fJ higher at 10 MHz than at 100 MHz. At
+  100 MHz their supply charge depends on the data by 1.9% on average and by
+  up to 5.8%, nine and fourteen times the unchanged XOR's in percent. A PMOS
+  that pulls the sense node fully up once the cut falls (hold_35 to
+  hold_37, run ``build/s6_hold35``) removes most of the rate dependence but
+  draws 82 fJ to 93 fJ and raises the level to 0.39 V to 0.48 V.
 * At the 0.4 V setting keep_6's supply charge depends on the data less than
   the unchanged XOR's, and trim_4's about as much, but neither holds even
   2 fF in band.
@@ -1204,21 +1286,44 @@ the lift clock apart.
 The chosen stop
 ~~~~~~~~~~~~~~~
 
-No candidate of the sixth round holds a window under the samples, so each
-falls short of one B input plus 10 um of Metal2 by the whole of it. hold_26
-comes nearest and is the one taken forward. Its 2 fF anchor fails 3 of 120
-sample cases, by at most 11 mV (0.471 V at tt and 10 MHz), and it holds the
-band nominally from 2 fF to one B input of its own kind plus 10 um of
-Metal2 with gate inputs, at both settings, tt and ss, 10 and 100 MHz and
-20 ps to 200 ps edges. hold_16 fails fewer cases at 2 fF (2 of 120), but it
-lacks the SEL fixes, and its first 0.8 V evaluation after a SEL change
-leaves the band. Under the samples, hold_26 leaves the band at the
-heaviest load by up to 15 mV (0.325 V at ss), in 21 of 120 cases.
+No candidate of the sixth round holds a window under the samples. The
+window must contain 2 fF, and 2 fF itself fails, so under the samples each
+candidate holds no load, no A input, no B input and no wire. Each falls
+short of one B input plus 10 um of Metal2, 4.67 fF and 0.93 fF or 5.60 fF
+in all, by the whole of it.
 
-Before hold_26 can be drawn, its spread under mismatch has to shrink by at
-least 11 mV at the top of the band and 15 mV at the bottom, its sense node has to end at a rail
-so that its energy and its charge spread no longer depend on the rate and
-the data, and its cost has to come down from 69 fJ and 23 um2 towards the
-plan's 30 fJ and 10 um2. None of these was reached in this round, so the
-redraw waits for the plan. The misses are listed in ``signoff/pending``
-under ``release:rating:fanout_load`` and ``release:stop:``.
+hold_26 comes nearest and is the one taken forward. Its 2 fF anchor fails
+3 of 120 sample cases, by at most 11 mV (0.471 V at tt and 10 MHz), and it
+holds the band nominally from 2 fF to one B input of its own kind plus
+10 um of Metal2 with gate inputs, at both settings, tt and ss, 10 and
+100 MHz and 20 ps to 200 ps edges. hold_16 fails fewer cases at 2 fF (2 of
+120), but it lacks the SEL fixes, and its first 0.8 V evaluation after a
+SEL change leaves the band. Under the samples hold_26 leaves the band by up
+to 16 mV at 5.6 fF (0.324 V at ss) and in 21 of 120 cases at its heavy end
+of gate inputs.
+
+Review
+~~~~~~
+
+One review of hold_26 against the requirements and the plan found that it
+must not be drawn as it is. Its findings, Y1 to Y10, are on the Design
+review page. The most serious are these.
+
+* The swing does not move in one direction with the evaluation time. At ss
+  it dips between the 100 MHz and the 10 MHz reads, to 0.342 V at 5.6 fF and
+  50 MHz and to 0.319 V at one B input plus 10 um, below the band without
+  mismatch (Y1).
+* At ss and 100 MHz the read falls before the cut, so the figure follows
+  the bench's fixed delay between levels, and the 90% evaluation time
+  measured to the stop's own level is 2.20 ns to 2.25 ns, at or past the
+  limit of 2.2 ns (Y2).
+* The supply charge shows the output bit, 33 times the unchanged XOR's
+  difference at 100 MHz and 135 times at 10 MHz (Y3).
+
+hold_7 moves with the rate in one direction, costs about 20 fJ less and
+leaks less, but it fails the samples too. The redraw therefore waits for
+the plan. A next round has to read the swing at every evaluation time
+between the two rates, time the diodes' pull-down so that the swing moves
+one way with it, and compare hold_23 and hold_7 with the SEL fixes on that
+bench. The misses are listed in ``signoff/pending`` under
+``release:rating:fanout_load`` and ``release:stop:``.

@@ -304,6 +304,13 @@ proc run_all {list} {
     }
 }
 
+# Write one run's deck and folder, or stop
+proc prepare {folder text} {
+    if {[catch {char::prepare_run $folder $text} message]} {
+        fail "run $folder: $message"
+    }
+}
+
 proc queue_point {name setting load {stage all}} {
     global runs cases stages
     set list {}
@@ -313,9 +320,7 @@ proc queue_point {name setting load {stage all}} {
         set folder [file join $runs $name ${setting}_${key}_$load]
         set text [study::deck $corner $setting $rate $load \
             [file normalize $::netlist] [file join $runs $name candidate.spice] study_$name $edge $sample $::first]
-        if {[catch {char::prepare_run $folder $text} message]} {
-            fail "run $folder: $message"
-        }
+        prepare $folder $text
         lappend list [dict create candidate $name corner $corner rate $rate key $key \
             setting $setting load $load folder $folder]
     }
@@ -591,9 +596,7 @@ if {$split} {
                     meter_file [file join $runs $name meters.spice] meters $meters]
                 set text [study::deck tt $setting $rate $anchor $netlist [file join $runs $name candidate.spice] \
                     study_$name $study::reference_edge 0 $first $options]
-                if {[catch {char::prepare_run $folder $text} message]} {
-                    fail "run $folder: $message"
-                }
+                prepare $folder $text
                 lappend list [dict create kind split candidate $name setting $setting rate $rate \
                     folder $folder meters $meters]
             }
@@ -615,9 +618,7 @@ if {$charge_samples > 0} {
                 set folder [file join $runs $name ${setting}_${key}_$anchor]
                 set text [study::deck tt $setting 100mhz $anchor $netlist [file join $runs $name candidate.spice] \
                     study_$name $study::reference_edge $sample $first]
-                if {[catch {char::prepare_run $folder $text} message]} {
-                    fail "run $folder: $message"
-                }
+                prepare $folder $text
                 lappend list [dict create candidate $name corner tt rate 100mhz key $key \
                     setting $setting load $anchor folder $folder]
             }
@@ -636,9 +637,7 @@ if {$sel_switch} {
             set folder [file join $runs $name sel_switch_$corner]
             set text [study::deck $corner 0v4 100mhz $anchor $netlist [file join $runs $name candidate.spice] \
                 study_$name $study::reference_edge 0 $first [dict create sel_switch 1]]
-            if {[catch {char::prepare_run $folder $text} message]} {
-                fail "run $folder: $message"
-            }
+            prepare $folder $text
             lappend list [dict create kind sel candidate $name corner $corner setting 0v4 folder $folder]
         }
     }

@@ -95,7 +95,7 @@ if {[llength $argv] == 0} {
 }
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 foreach name $argv {
-    if {![regexp {^(swing|window|energy|array|input|chain)_(0v[48])(?:_(\w+))?$} $name -> kind setting tag]} {
+    if {![regexp {^(swing|window|energy|array|input|chain|early|late|stop)_(0v[48])(?:_(\w+))?$} $name -> kind setting tag]} {
         fail "can't tell the figures of '$name'"
     }
     puts "dycml_figures: reading $name"
@@ -128,6 +128,14 @@ foreach name $argv {
             }
             foreach result $results {
                 figure input_${tag}_swing_$setting [dict get $result swing]
+            }
+        }
+        early - late - stop {
+            foreach result $results {
+                figure ${kind}_swing_$setting [dict get $result swing]
+            }
+            foreach result $results {
+                figure ${kind}_eval90_${setting}_ns [expr {[dict get $result evaluation] * 1e9}]
             }
         }
         chain {

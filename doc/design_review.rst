@@ -716,3 +716,24 @@ moves with the rate in one direction, costs about 20 fJ less and leaks
 less. The next round has to time the diodes' pull-down so that the swing
 moves in one direction with the evaluation time, and compare hold_23 and
 hold_7 with the SEL fixes on one bench that reads every evaluation time.
+
+Findings in use
+---------------
+
+These findings came from benching the signed-off cells in the ways that a
+user drives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 36
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - Full-swing data changed late in the precharge left the 0.4 V swing
+       below its band.
+     - The gate guide states when such data may change.
+     - Rows ``xor2_full_swing_*`` of the bench
+       ``dycml_xor2_1_full_swing``.

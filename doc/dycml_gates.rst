@@ -68,8 +68,10 @@ Ports
 =======  =========  ====================================================
 Pin      Direction  Function
 =======  =========  ====================================================
-A, A_N   input      first input pair, complementary while CLK is high
-B, B_N   input      second input pair, complementary while CLK is high
+A, A_N   input      first input pair, complementary while CLK is high.
+                    Full-swing data change as Full-swing data allows.
+B, B_N   input      second input pair, complementary while CLK is high.
+                    Full-swing data change as Full-swing data allows.
 X, X_N   output     X = A xor B and X_N its complement while CLK is high,
                     both high while CLK is low
 CLK      input      clock, full swing, on the Metal3 clock rail
@@ -154,7 +156,8 @@ under the tail to track 11.
 =======  =========  ====================================================
 Pin      Direction  Function
 =======  =========  ====================================================
-A, A_N   input      input pair, complementary while CLK is high
+A, A_N   input      input pair, complementary while CLK is high.
+                    Full-swing data change as Full-swing data allows.
 X, X_N   output     X = A and X_N its complement while CLK is high,
                     both high while CLK is low
 CLK      input      clock, full swing, on the Metal3 clock rail
@@ -178,16 +181,16 @@ holds both settings in band over that window. Stated in inputs and wire,
 its window is the XOR's, no input at all and 18.8 um to 24.2 um of Metal2,
 and one buffer input fits in it only with less than 0.4 um of wire.
 
-===================================  ===============  ===============
-Figure                               tt               ss
-===================================  ===============  ===============
-swing, 0.4 V setting, 100 MHz        0.433 to 0.443   0.384 to 0.404
-swing, 0.4 V setting, 10 MHz         0.425 to 0.431   0.391 to 0.395
-swing, 0.8 V setting, 100 MHz        0.836 to 0.838   0.755 to 0.758
-90% evaluation time, 0.4 V setting  up to 1.67 ns    up to 1.90 ns
-window swing, 0.4 V setting          0.413 to 0.451   0.365 to 0.416
-window swing, 0.8 V setting          0.830 to 0.864   0.751 to 0.777
-===================================  ===============  ===============
+====================================  ===============  ===============
+Figure                                tt               ss
+====================================  ===============  ===============
+swing, 0.4 V setting, 100 MHz         0.433 to 0.443   0.384 to 0.404
+swing, 0.4 V setting, 10 MHz          0.425 to 0.431   0.391 to 0.395
+swing, 0.8 V setting, 100 MHz         0.836 to 0.838   0.755 to 0.758
+90% evaluation time, 0.4 V setting    up to 1.67 ns    up to 1.90 ns
+window swing, 0.4 V setting           0.413 to 0.451   0.365 to 0.416
+window swing, 0.8 V setting           0.830 to 0.864   0.751 to 0.777
+====================================  ===============  ===============
 
 These figures come from ``signoff sim signoff/dycml.toml dycml_buf_1`` and
 ``signoff sim signoff/dycml.toml dycml_buf_1_window`` at each corner, with
@@ -204,6 +207,15 @@ ss plus 0.3 ns, and falls at most 0.15 ns after the previous level's. The
 specification limits the 90% evaluation time at ss to 2.2 ns, so td is at
 most 2.5 ns. The benches clock the cell under test 2.5 ns after its first
 level and let its clock fall 0.1 ns late.
+
+The first level takes its inputs from full-swing logic, such as a register
+or the kit's buffers, and its data may change only just after CLK falls.
+The latest of its input pins must cross half the supply within 0.5 ns
+after CLK falls through half the supply at the cell. A register clocked on
+that edge meets this when its clock-to-output delay and the driver of the
+pair fit in that time. When the clock stops low, the data change at the
+start of the stop, in the same 0.5 ns, and then stay until the clock runs
+again. Full-swing data below shows what a later change does.
 
 At 100 MHz the phase of 5 ns holds two levels under this rule, so a gate
 with DyCML-driven inputs can drive another DyCML gate only at a lower rate.
@@ -233,3 +245,49 @@ because the gate that drives its B pair is loaded past its window, and the
 miss is listed in ``signoff/pending``. The chain's third level drives only
 wire, so its swing lies above the band at tt, and it is recorded without a
 limit.
+
+Full-swing data
+~~~~~~~~~~~~~~~
+
+When an input pair changes, its rising rail couples charge into the
+network's inner nodes through the gates of the network devices. A change
+just after CLK falls meets inner nodes that are still low from the
+evaluation, and the precharge absorbs the charge. A later change leaves
+the charge on nodes that are already precharged, and the next evaluation
+takes it in place of the output's charge, so the swing shrinks and the
+fall slows. A node that has been out of the evaluating path for many
+cycles, or through a stopped clock, starts higher.
+
+The bench ``dycml_xor2_1_full_swing`` drives four XORs at 100 MHz into
+2 fF, each input pair from an sg13g2_buf_1 and an sg13g2_inv_1. Each XOR
+holds its data for 100 cycles and then changes it once, in one of the four
+histories in which A falls, and the bench reads the evaluation after the
+change and the one after that. In its runs within the timing, the latest
+pin crosses half the supply 0.55 ns after CLK falls at tt and 0.59 ns at
+ss, later than the rule allows. A further run stops the clock low for
+10 us after three cycles, with the data changed at the start of the stop,
+and reads the two evaluations that follow.
+
+==================================================  ================  ================  ===================================
+Case                                                tt                ss                Recorded row
+==================================================  ================  ================  ===================================
+swing, data changed 2.5 ns before CLK rises, 0.4 V  0.328 to 0.453 V  0.280 to 0.424 V  ``xor2_full_swing_early_0v4``
+swing, data changed within the timing, 0.4 V        0.381 to 0.453 V  0.351 to 0.424 V  ``xor2_full_swing_late_0v4``
+swing, data changed within the timing, 0.8 V        0.819 to 0.842 V  0.746 to 0.763 V  ``xor2_full_swing_late_0v8``
+swing after a 10 us stop, 0.4 V                     0.402 to 0.454 V  0.385 to 0.427 V  ``xor2_full_swing_stop_0v4``
+swing after a 10 us stop, 0.8 V                     0.823 to 0.842 V  0.749 to 0.763 V  ``xor2_full_swing_stop_0v8``
+90% evaluation time after a change, 0.4 V           up to 2.78 ns     up to 3.26 ns     ``xor2_full_swing_late_eval90_0v4``
+90% evaluation time after a stop, 0.4 V             up to 2.70 ns     up to 2.98 ns     ``xor2_full_swing_stop_eval90_0v4``
+==================================================  ================  ================  ===================================
+
+These figures come from ``signoff sim signoff/dycml.toml
+dycml_xor2_1_full_swing`` at each corner. The swings within the timing are
+held to the band of their setting. The first row lies outside the timing,
+and it and the 90% evaluation times are recorded without a limit.
+
+In the evaluation after a change or a stop, the lower output of a first
+level falls more slowly, and its 90% evaluation time at the 0.4 V setting
+passes the 2.2 ns on which the clock-delay rule above is built. A level
+that it drives then gets its inputs later than the rule assumes, which is
+listed in ``signoff/pending``. The bench runs the XOR only. The same
+timing applies to dycml_buf_1, whose pair is not benched this way.

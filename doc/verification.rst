@@ -9,42 +9,48 @@ specification and of ``signoff/dycml.toml`` judge what they print.
 Benches
 -------
 
-Every DyCML bench drives the cell under test from two first-level gates of
-the same kind, clocked by the clock-delay rule of the gate guide, so that
-the inputs have the low swing that a real second level sees. Each bench
+Every DyCML bench except ``dycml_xor2_1_full_swing`` drives the cell under
+test from two first-level gates of the same kind, clocked by the
+clock-delay rule of the gate guide, so that the inputs have the low swing
+that a real second level sees. That bench feeds a first level from the
+kit's buffers and inverters. Each bench
 writes its waveforms with ``wrdata``, and ``benches/dycml_figures.tcl``
 turns them into figures.
 
-=========================  ==============================================  ==========================================
-Bench                      What it runs                                    Figures
-=========================  ==============================================  ==========================================
-``dycml_xor2_1``           both settings at 100 MHz and 10 MHz, 2 fF       swing, 90% evaluation time, high-side lift
-``dycml_xor2_1_window``    both settings at the ends of the load and       swing
-                           clock-edge window
-``dycml_xor2_1_energy``    both settings at 100 MHz, the cell on its own   energy per cycle, its spread over the
-                           supply, with equal and with unequal loads       data, highest clock rate
-``dycml_xor2_1_array``     every block of the abutment array, full-swing   swing of each block
-                           data
-``dycml_buf_1``            the buffer, as ``dycml_xor2_1`` runs the XOR    swing, 90% evaluation time, high-side lift
-``dycml_buf_1_window``     the buffer, as ``dycml_xor2_1_window`` runs     swing
-                           the XOR
-``dycml_mixed_array``      every block of the array of XORs and buffers,   swing of each block
-                           full-swing data
-``dycml_cascade``          a second-level XOR between first-level XORs     swing of the cell under test and of its
-                           and a third-level XOR at 50 MHz                 input pairs
-``dycml_chain``            a chain of XOR, buffer and XOR at 50 MHz        swing and 90% evaluation time of the
-                                                                           third level
-``clkbuf_dyc_4_row``       clkbuf_dyc_4 driving a rail of 16 extracted     CLK edge and delay at the 16th block,
-                           dycml_xor2_1 blocks                             skew, charge of each CLK pin
-``dycml_xor2_1_inputs``    a second-level XOR driving the A pair or the    load of an XOR's A and B inputs and of
-                           B pair of a third-level XOR or the A pair of a  a buffer's A input, each as the
-                           buffer, and driving                             capacitance that gives the same
-                           capacitors of 1 fF to 10 fF, all at 50 MHz;     lowest swing at the 0.4 V setting;
-                           also one pair with 10 um of Metal2, and the     lowest swing into the nets with wire
-                           demonstrator's key-XOR net
-``dycml_xor2_1_demo_net``  a second-level XOR driving the demonstrator's   lowest swing into that net at both
-                           key-XOR net at 50 MHz                           settings
-=========================  ==============================================  ==========================================
+============================  ==============================================  ==========================================
+Bench                         What it runs                                    Figures
+============================  ==============================================  ==========================================
+``dycml_xor2_1``              both settings at 100 MHz and 10 MHz, 2 fF       swing, 90% evaluation time, high-side lift
+``dycml_xor2_1_window``       both settings at the ends of the load and       swing
+                              clock-edge window
+``dycml_xor2_1_energy``       both settings at 100 MHz, the cell on its own   energy per cycle, its spread over the
+                              supply, with equal and with unequal loads       data, highest clock rate
+``dycml_xor2_1_array``        every block of the abutment array, full-swing   swing of each block
+                              data
+``dycml_buf_1``               the buffer, as ``dycml_xor2_1`` runs the XOR    swing, 90% evaluation time, high-side lift
+``dycml_buf_1_window``        the buffer, as ``dycml_xor2_1_window`` runs     swing
+                              the XOR
+``dycml_mixed_array``         every block of the array of XORs and buffers,   swing of each block
+                              full-swing data
+``dycml_cascade``             a second-level XOR between first-level XORs     swing of the cell under test and of its
+                              and a third-level XOR at 50 MHz                 input pairs
+``dycml_chain``               a chain of XOR, buffer and XOR at 50 MHz        swing and 90% evaluation time of the
+                                                                              third level
+``clkbuf_dyc_4_row``          clkbuf_dyc_4 driving a rail of 16 extracted     CLK edge and delay at the 16th block,
+                              dycml_xor2_1 blocks                             skew, charge of each CLK pin
+``dycml_xor2_1_inputs``       a second-level XOR driving the A pair or the    load of an XOR's A and B inputs and of
+                              B pair of a third-level XOR or the A pair of a  a buffer's A input, each as the
+                              buffer, and driving                             capacitance that gives the same
+                              capacitors of 1 fF to 10 fF, all at 50 MHz;     lowest swing at the 0.4 V setting;
+                              also one pair with 10 um of Metal2, and the     lowest swing into the nets with wire
+                              demonstrator's key-XOR net
+``dycml_xor2_1_demo_net``     a second-level XOR driving the demonstrator's   lowest swing into that net at both
+                              key-XOR net at 50 MHz                           settings
+``dycml_xor2_1_full_swing``   four first-level XORs fed by full-swing pairs   swing and 90% evaluation time after the
+                              at 100 MHz, their data held 100 cycles and      change or the stop, time of the latest
+                              changed once, early, late or before a 10 us     input pin from CLK
+                              clock stop
+============================  ==============================================  ==========================================
 
 Each figure is printed once for every evaluation after the first, which
 covers all four input pairs, and every printed value is judged.
@@ -121,7 +127,8 @@ Test                        What it shows
 ==========================  ==================================================
 ``test_figures.tcl``        the figure script on synthetic waveforms: signed
                             swings, the 90% mark on either side of a knee,
-                            extremes picked in either order, and failure on a
+                            the figures of the full-swing cases, extremes
+                            picked in either order, and failure on a
                             missing, empty or garbled file
 ``test_hand.tcl``           a switched 10 fF capacitor and an RC output give
                             the energy, evaluation time and clock rate that a

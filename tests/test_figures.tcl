@@ -102,6 +102,17 @@ waves::write $scratch/chain_0v8.txt [list $good $good $good $good]
 lassign [figures chain_0v8] code output
 check "a chain prints its swings and evaluation times" {$code == 0 && [all_near [values $output chain_swing_0v8] 0.40] && [all_near [values $output chain_eval90_0v8_ns] 0.9 0.01]} $output
 
+# Full-swing data cases print their swings and evaluation times
+set late_slow {0.35 2e-9 0.0 0.5e-9 1}
+waves::write $scratch/late_0v4_3.txt [list $good $late_slow $good $good]
+lassign [figures late_0v4_3] code output
+set swings [values $output late_swing_0v4]
+set times [values $output late_eval90_0v4_ns]
+check "a late change prints each swing and 90% time" {$code == 0 && [llength $swings] == 4 && [near [lindex $swings 1] 0.35] && [near [lindex $swings 0] 0.40] && [near [lindex $times 1] 1.8 0.02] && [near [lindex $times 2] 0.9 0.01]} $output
+waves::write $scratch/stop_0v8_1.txt [list $good $good $wrong $good]
+lassign [figures stop_0v8_1 early_0v4_2] code output
+check "a stop's file is read before a missing early one fails" {$code != 0 && [near [lindex [values $output stop_swing_0v8] 2] -0.40] && [string match "*no waveform file*" $output]} $output
+
 # Energy spread and clock rate pick the extremes in either order
 waves::write $scratch/energy_0v4.txt [list $good $good $good $good] {10 11 12 13}
 lassign [figures energy_0v4] code output

@@ -118,9 +118,11 @@ Tests
 the passed and failed checks and the listed misses. A check that is known
 to fail stays in as a listed miss, with its reason. It does not fail the
 run, and the run fails once it passes again, so that its listing is taken
-out. One check is listed today. In ``test_inputs_hand.tcl`` the charge over
-a 0.4 V step into A is 0.72 times the gate-area figure, where the check
-asks for 0.75 to 1.25, because the redrawn A pin has less wiring.
+out. Eight checks are listed today. In ``test_inputs_hand.tcl`` the charge
+over a 0.4 V step into A is 0.72 times the gate-area figure, where the
+check asks for 0.75 to 1.25, because the redrawn A pin has less wiring. In
+``test_models.tcl`` seven checks fail because the models of dycml_xor2_1
+and dycml_buf_1 compute while CLK is high and read neither A_N nor B_N.
 
 ==========================  ==================================================
 Test                        What it shows
@@ -162,6 +164,13 @@ Test                        What it shows
 ``test_inputs_hand.tcl``    the bench's A load at ss lies within 25% of 1.25
                             times its gate area times the kit's oxide
                             capacitance
+``test_models.tcl``         the DyCML Verilog models in Icarus Verilog: a
+                            second gate on its first gate's rail gives
+                            unknown outputs and one on a rail td later its
+                            function, inputs are taken 10 ps before the rise
+                            and not 10 ps after, a pair that is not
+                            complementary gives unknown outputs, and a
+                            garbled or cut transcript is refused
 ``test_lvs_klayout.tcl``    the KLayout LVS script gives match on
                             clkbuf_dyc_4, mismatch on a planted width, refused
                             on a garbled schematic and error on a missing GDS,

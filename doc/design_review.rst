@@ -737,3 +737,9 @@ user drives them.
      - The gate guide states when such data may change.
      - Rows ``xor2_full_swing_*`` of the bench
        ``dycml_xor2_1_full_swing``.
+   * - F2
+     - The Verilog models computed while CLK was high, so a second level
+       on its first level's rail passed logic simulation.
+     - The models take their pairs as CLK rises and give unknowns for a
+       pair that is not complementary.
+     - ``tests/test_models.tcl``.

@@ -198,6 +198,15 @@ a first-level dycml_buf_1 driving the cell under test. The array
 ``dycml_mixed_array`` places the buffer beside the XOR in every pair and
 flip, and every block of it decides at both settings.
 
+Verilog model
+-------------
+
+Each gate's Verilog model takes its input pairs as CLK rises and holds
+its outputs until CLK falls, and both outputs are high while CLK is low. A
+pair that is not complementary at the rise gives unknown outputs for that
+evaluation, so a netlist whose second level shares its first level's clock
+rail shows unknowns in logic simulation. The models carry no delays.
+
 Cascading
 ---------
 

@@ -118,11 +118,9 @@ Tests
 the passed and failed checks and the listed misses. A check that is known
 to fail stays in as a listed miss, with its reason. It does not fail the
 run, and the run fails once it passes again, so that its listing is taken
-out. Eight checks are listed today. In ``test_inputs_hand.tcl`` the charge
-over a 0.4 V step into A is 0.72 times the gate-area figure, where the
-check asks for 0.75 to 1.25, because the redrawn A pin has less wiring. In
-``test_models.tcl`` seven checks fail because the models of dycml_xor2_1
-and dycml_buf_1 compute while CLK is high and read neither A_N nor B_N.
+out. One check is listed today. In ``test_inputs_hand.tcl`` the charge over
+a 0.4 V step into A is 0.72 times the gate-area figure, where the check
+asks for 0.75 to 1.25, because the redrawn A pin has less wiring.
 
 ==========================  ==================================================
 Test                        What it shows

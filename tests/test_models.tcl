@@ -90,19 +90,15 @@ if {$models_read} {
         }
     }
     check "second gates precharge both rails while CLK is low" {$precharged}
-    listed_miss "second gates on the first gates' rail give unknown outputs" {$same_unknown} \
-        "the shipped models compute while CLK is high and read neither A_N nor B_N"
+    check "second gates on the first gates' rail give unknown outputs" {$same_unknown}
     check "second gates on a rail td later compute their function" {$later_right} $later_detail
 
     # Single gate cases
-    listed_miss "outputs hold when A falls during the evaluation" {[dict get $single held] eq "1 0"} \
-        "the shipped models follow their inputs while CLK is high" [dict get $single held]
+    check "outputs hold when A falls during the evaluation" {[dict get $single held] eq "1 0"} [dict get $single held]
     check "a change 10 ps before the rise is taken" {[dict get $single before] eq "0 1"} [dict get $single before]
-    listed_miss "a change 10 ps after the rise is not taken" {[dict get $single after] eq "0 1"} \
-        "the shipped models follow their inputs while CLK is high" [dict get $single after]
+    check "a change 10 ps after the rise is not taken" {[dict get $single after] eq "0 1"} [dict get $single after]
     check "both outputs are high while CLK is low" {[dict get $single precharge] eq "1 1"} [dict get $single precharge]
     foreach name {a_both_high a_both_low b_both_high b_unknown} {
-        listed_miss "a pair that is not complementary gives unknown outputs ($name)" {[dict get $single $name] eq "x x"} \
-            "the shipped models read neither A_N nor B_N" [dict get $single $name]
+        check "a pair that is not complementary gives unknown outputs ($name)" {[dict get $single $name] eq "x x"} [dict get $single $name]
     }
 }

@@ -5,9 +5,28 @@
 module dycml_xor2_1 (A, A_N, B, B_N, X, X_N, CLK, SEL);
   input A, A_N, B, B_N, CLK, SEL;
   output X, X_N;
+  reg value, value_n;
 
-  // Precharge both rails while CLK is low
-  assign X = CLK ? (A ^ B) : 1'b1;
-  assign X_N = CLK ? ~(A ^ B) : 1'b1;
+  // Take both pairs as CLK rises
+  // A pair that is not complementary at the rise leaves the latch
+  // undecided, so both outputs are unknown for the evaluation.
+  always @(posedge CLK)
+    if ((A ^ A_N) === 1'b1 && (B ^ B_N) === 1'b1) begin
+      value <= A ^ B;
+      value_n <= ~(A ^ B);
+    end else begin
+      value <= 1'bx;
+      value_n <= 1'bx;
+    end
+
+  // Precharge the held outputs as CLK falls
+  always @(negedge CLK) begin
+    value <= 1'b1;
+    value_n <= 1'b1;
+  end
+
+  // Hold the taken outputs while CLK is high, both high while it is low
+  assign X = CLK ? value : 1'b1;
+  assign X_N = CLK ? value_n : 1'b1;
 endmodule
 `endcelldefine

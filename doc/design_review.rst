@@ -743,3 +743,9 @@ user drives them.
      - The models take their pairs as CLK rises and give unknowns for a
        pair that is not complementary.
      - ``tests/test_models.tcl``.
+   * - F3
+     - The documents claimed a data-free supply charge for full-swing
+       inputs, SEL changes while CLK is high and a function for
+       ``dycml_block``.
+     - Each statement now names where it holds.
+     - The README, the gate guide and Routed blocks.

@@ -4,9 +4,11 @@ DyCML gates
 A DyCML gate evaluates a differential function while CLK is high and
 precharges both outputs to VDD while CLK is low. Its outputs swing only part
 of the supply, and the charge that it draws in a cycle hardly depends on its
-data. The circuit follows A Dynamic Current Mode Logic to Counteract Power
-Analysis Attacks, section 3.1, with the swing set by switched capacitors
-rather than by a bias.
+data. This holds when the gate's inputs come from DyCML gates. A gate fed by
+full-swing data, as the first level of a key-XOR stage is, draws a charge
+that depends on its previous data. The circuit follows A Dynamic Current
+Mode Logic to Counteract Power Analysis Attacks, section 3.1, with the
+swing set by switched capacitors rather than by a bias.
 
 Circuit
 -------
@@ -75,7 +77,8 @@ B, B_N   input      second input pair, complementary while CLK is high.
 X, X_N   output     X = A xor B and X_N its complement while CLK is high,
                     both high while CLK is low
 CLK      input      clock, full swing, on the Metal3 clock rail
-SEL      input      swing setting, static, on the Metal3 select rail
+SEL      input      swing setting, static while CLK is high, on the
+                    Metal3 select rail
 VDD      supply     the two outer Metal1 rails
 VSS      ground     the middle Metal1 rail
 =======  =========  ====================================================
@@ -86,8 +89,9 @@ Swing settings
 With SEL low only C1a takes the charge, and the transfer ends as Q1
 approaches cut-off. This is the 0.4 V setting. With SEL high C1a and C1b
 together take the charge until the falling output and D meet, which gives
-the 0.8 V setting. E is reset in every precharge, so SEL may change while the
-row is clocked and takes effect in the next evaluation.
+the 0.8 V setting. E is reset in every precharge. SEL may change while CLK
+is low, and takes effect in the next evaluation. A change while CLK is high
+alters the swing of that evaluation.
 
 The swing is the expected-high output less the expected-low output at the
 end of evaluation. It is signed, so a wrong decision gives a negative swing,
@@ -161,7 +165,8 @@ A, A_N   input      input pair, complementary while CLK is high.
 X, X_N   output     X = A and X_N its complement while CLK is high,
                     both high while CLK is low
 CLK      input      clock, full swing, on the Metal3 clock rail
-SEL      input      swing setting, static, on the Metal3 select rail
+SEL      input      swing setting, static while CLK is high, on the
+                    Metal3 select rail
 VDD      supply     the two outer Metal1 rails
 VSS      ground     the middle Metal1 rail
 =======  =========  ====================================================

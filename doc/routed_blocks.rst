@@ -5,7 +5,9 @@ A cell of the kit counts only when it routes in a real block, and a DyCML
 gate only when the nets that the router gives it stay inside its load
 window. The first routed block, ``dycml_block``, clocks a row of eight
 dycml_xor2_1 blocks from one clkbuf_dyc_4 and chains the gates, so that
-both kinds of XOR input are driven by a gate.
+both kinds of XOR input are driven by a gate. All eight gates share one
+clock rail, against the clock-delay rule, so the block is a routing
+vehicle and its outputs carry no function.
 
 The block
 ---------

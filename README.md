@@ -1,6 +1,6 @@
 # DyCML cells for IHP SG13G2
 
-This kit holds dynamic current-mode logic (DyCML) cells for IHP SG13G2 at 1.2 V, today an XOR (dycml_xor2_1) and a buffer (dycml_buf_1), and the full-swing clock buffer that drives their clock rail. A DyCML gate draws nearly the same charge from the supply in every cycle, whatever its data, so a secure element built from these cells does not show its data in its supply current. The circuit follows A Dynamic Current Mode Logic to Counteract Power Analysis Attacks, section 3.1, with the swing set by switched capacitors.
+This kit holds dynamic current-mode logic (DyCML) cells for IHP SG13G2 at 1.2 V, today an XOR (dycml_xor2_1) and a buffer (dycml_buf_1), and the full-swing clock buffer that drives their clock rail. A DyCML gate draws nearly the same charge from the supply in every cycle, whatever its data, so a secure element built from these cells does not show its data in its supply current. This holds when the gate's inputs come from DyCML gates. A gate fed by full-swing data, as the first level of a key-XOR stage is, draws a charge that depends on its previous data. The circuit follows A Dynamic Current Mode Logic to Counteract Power Analysis Attacks, section 3.1, with the swing set by switched capacitors.
 
 The kit draws every layout with its own Magic Tcl procedures from the device generators of the kit under `$PDK_ROOT/ihp-sg13g2`. The user guide is in doc/.
 

@@ -52,8 +52,9 @@ Bench                         What it runs                                    Fi
                               clock stop
 ============================  ==============================================  ==========================================
 
-Each figure is printed once for every evaluation after the first, which
-covers all four input pairs, and every printed value is judged.
+Each figure is printed once for every evaluation after the first that the
+bench saves, and every printed value is judged. In the benches that step
+through the input pairs, this covers all four.
 
 Figures
 -------

@@ -276,18 +276,19 @@ The bench ``dycml_xor2_1_full_swing`` drives four XORs at 100 MHz into
 2 fF, each input pair from an sg13g2_buf_1 and an sg13g2_inv_1. Each XOR
 holds its data for 100 cycles and then changes it once, in one of the four
 histories in which A falls, and the bench reads the evaluation after the
-change and the one after that. In its runs within the timing, the latest
+change and the one after that. In its runs at the latest time, the latest
 pin crosses half the supply 0.55 ns after CLK falls at tt and 0.59 ns at
-ss, later than the rule allows. A further run stops the clock low for
-10 us after three cycles, with the data changed at the start of the stop,
-and reads the two evaluations that follow.
+ss, a little later than the rule allows, so these runs bound it. A further
+run stops the clock low for 10 us after three cycles, with the data
+changed at the start of the stop, and reads the two evaluations that
+follow.
 
 ==================================================  ================  ================  ===================================
 Case                                                tt                ss                Recorded row
 ==================================================  ================  ================  ===================================
 swing, data changed 2.5 ns before CLK rises, 0.4 V  0.328 to 0.453 V  0.280 to 0.424 V  ``xor2_full_swing_early_0v4``
-swing, data changed within the timing, 0.4 V        0.381 to 0.453 V  0.351 to 0.424 V  ``xor2_full_swing_late_0v4``
-swing, data changed within the timing, 0.8 V        0.819 to 0.842 V  0.746 to 0.763 V  ``xor2_full_swing_late_0v8``
+swing, data changed at the latest time, 0.4 V       0.381 to 0.453 V  0.351 to 0.424 V  ``xor2_full_swing_late_0v4``
+swing, data changed at the latest time, 0.8 V       0.819 to 0.842 V  0.746 to 0.763 V  ``xor2_full_swing_late_0v8``
 swing after a 10 us stop, 0.4 V                     0.402 to 0.454 V  0.385 to 0.427 V  ``xor2_full_swing_stop_0v4``
 swing after a 10 us stop, 0.8 V                     0.823 to 0.842 V  0.749 to 0.763 V  ``xor2_full_swing_stop_0v8``
 90% evaluation time after a change, 0.4 V           up to 2.78 ns     up to 3.26 ns     ``xor2_full_swing_late_eval90_0v4``
@@ -295,9 +296,10 @@ swing after a 10 us stop, 0.8 V                     0.823 to 0.842 V  0.749 to 0
 ==================================================  ================  ================  ===================================
 
 These figures come from ``signoff sim signoff/dycml.toml
-dycml_xor2_1_full_swing`` at each corner. The swings within the timing are
-held to the band of their setting. The first row lies outside the timing,
-and it and the 90% evaluation times are recorded without a limit.
+dycml_xor2_1_full_swing`` at each corner. The swings at the latest time and
+after the stop are held to the band of their setting. The first row lies
+outside the timing, and it and the 90% evaluation times are recorded
+without a limit.
 
 In the evaluation after a change or a stop, the lower output of a first
 level falls more slowly, and its 90% evaluation time at the 0.4 V setting
